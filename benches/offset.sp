@@ -1,0 +1,44 @@
+bluewell_sampler offset: zero differential input, 20 cycles, one mismatch sample
+
+* TIMELINE
+.param period=4n
+.param t_ramp=10n
+.param t_input={t_ramp+2n}
+.param t_clock={t_ramp+4n}
+.param t_record={t_clock+16*period}
+.param t_end={t_clock+26*period}
+.csparam period={period}
+.csparam t_record={t_record}
+.csparam t_end={t_end}
+
+.include channel_fixture.sp
+.option method=gear reltol=1e-4
+
+* ANALOG PART, WAKE STEPS HELD DONE
+* The sequencer is left out to keep each mismatch sample short; its outputs are
+* held at their ready state from the start.
+xdut vdd 0 in_p in_n clk ibias pd trim2 trim1 trim0 track_enable well_enable bottom_release clk_gated
++ sample_p sample_n common_p common_n sampler_analog
+vvdd vdd 0 pwl(0 0 {t_ramp} {vdd})
+vpd pd 0 0
+venable track_enable 0 pwl(0 0 {t_ramp} {vdd})
+vwell_enable well_enable 0 pwl(0 0 {t_ramp} {vdd})
+vrelease bottom_release 0 pwl(0 0 {t_ramp} {vdd})
+ibias 0 ibias pwl(0 0 {t_ramp} 20u)
+
+* INPUT AT THE COMMON MODE, ONCE VDD IS UP
+vsource_p source_p 0 pwl(0 0 {t_input} 0 {t_input+2n} 0.6)
+vsource_n source_n 0 pwl(0 0 {t_input} 0 {t_input+2n} 0.6)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(sample_p) v(sample_n) v(common_p) v(common_n) v(xdut.bottom)
+tran 10p $&t_end 0 10p
+echo "period $&period" > timeline.txt
+echo "t_record $&t_record" >> timeline.txt
+let bottom = v(xdut.bottom)
+wrdata offset.txt vdd bottom sample_p sample_n common_p common_n
+.endc
+.end

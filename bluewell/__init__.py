@@ -1,0 +1,1 @@
+"""Measurement and model code of the bluewell_sampler channel."""

@@ -1,0 +1,239 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who were given only the
+specification and the plan. Each fault below was shown with a failing case. The
+plan was fixed in every case and no limit was eased. The last column says whether
+the test or run that covers the fix exists in this repository today.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 20 5
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - D1
+     - With pd high at ff_hot and the clock running, the sequencer's flip-flops keep
+       toggling their clock inverters, about 51 uA against the 5 uA limit.
+     - blocks
+     - One static gate, clk AND NOT pd, at the clock pin feeds both the sequencer and
+       clock_gen. No clock-gating cell, because its latch still toggles.
+     - channel bench, idd_pd_ua at ff_hot. The planted fault that feeds the raw clock
+       to the sequencer is not built yet.
+     - bench yes, fault no
+   * - D2
+     - A plate left floating near 0.8 V while asleep is lifted to about 1.06 V when vcm
+       comes up, while the well falls to 0.55 V, which forward-biases the switch PMOS
+       by 0.5 V for the whole wake-up.
+     - blocks
+     - Wake in steps: bias and Cboot with the well at vdd, then track phases with bottom
+       held high so the plates follow the input, then the well, then ready.
+     - channel bench from a supply ramp, input at -0.4 V asleep and +0.4 V at wake-up,
+       forward_bias_v over the whole run.
+     - yes
+   * - D3
+     - Enable rises while clk is low and bottom falls at once with track low, freezing
+       the old charge of the plates (0.8 V error after a full-scale change across sleep).
+     - blocks
+     - bottom_release and ready rise at a rising clk edge, inside a track phase.
+     - channel bench, first_sample_error_mv.
+     - yes
+   * - D4
+     - Both PMOS gates fall together at each track start and move their depletion
+       charge into the shared well. With about 80 fF on the well it dips 0.1 to 0.45 V.
+     - blocks
+     - At least 1 pF of well decoupling, sized for a dip of at most 25 mV, and the FVF's
+       phase margin shown with it.
+     - sfdr and channel benches (forward_bias_v, 10 ps steps), stability bench.
+     - yes
+   * - D5
+     - The well moves the PMOS threshold by 56 to 78 mV and its slope by under 3 %, and
+       in a differential sample the odd part of R(v) cancels. Cancelling slopes picks no
+       code.
+     - blocks the stretch row and the trim table
+     - The code and W_p are chosen by the smallest bow of the pair's R(v) at the real
+       bootstrap gate level.
+     - core R(v) bench through ``make trim``, its record in doc/trim_record.md, then the
+       well_gain bench.
+     - yes
+   * - D6
+     - A 1.953125 MHz reference is a quarter cycle in 32 samples, and a differential
+       tone averages both ends of the range.
+     - blocks
+     - Reference at 7.8125 MHz. Each end measured on one side with the other input at DC.
+       The row takes the lowest.
+     - tests/test_bandwidth.py plants -3 dB on one side and one end.
+     - yes
+   * - D7
+     - Charge freezes at the bottom fall, up to 200 ps before track ends. At
+       tau = 231 ps only 6.5 tau remain.
+     - margin
+     - The window from gate-on to the bottom fall is budgeted at 7 tau or more, with
+       tau at most 200 ps at ss_hot.
+     - channel bench, step_residue_mv (a figure with no row).
+     - yes
+   * - D8
+     - A DC R(v) model predicts HD3 near -100 dB, while the transistors' SFDR is set by
+       transient effects.
+     - binding row at risk
+     - The model takes R(v) from a core transient with the real bootstrap, and the sfdr
+       bench's numerical floor is recorded.
+     - model_check at tt.
+     - no, the model is not built yet
+   * - D9
+     - The run list adds up to about 30 sfdr runs, 54 to 60 minutes on 8 cores.
+     - margin
+     - The function figure moved into the channel bench, the four-channel model runs at
+       tt only, faults aim at short benches, and each bench's CPU time is listed.
+     - a whole CI run, timed (README).
+     - yes
+   * - D10
+     - Kind models runs no DRC or LVS, and each process runs at one supply only.
+     - check incomplete
+     - The core gets a configuration of kind analog once drawn. well_floor runs at both
+       supply ends. ``make crossings`` covers the other crossings.
+     - well_bias bench at both supply ends. The analog configuration and the crossings
+       record are not built yet.
+     - partly
+
+Cases from a second reading of the plan
+---------------------------------------
+
+These cases were found by reading the plan and the specification. Each was then run
+through the shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 20 5
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - S1
+     - In a plain PMOS-input flipped voltage follower the input device's drain drives the
+       output PMOS's gate and sits at VDD - Vsg2, and the well must stay above it. At
+       1.32 V the well sticks near 0.9 V at every low code and follows the supply.
+     - blocks the technique
+     - The follower is folded through a common-gate NMOS between the input device's drain
+       and the output PMOS's gate. A project row limits the well's change at the lowest
+       code from 1.08 to 1.32 V to 25 mV.
+     - well_bias bench, row well_supply_shift.
+     - yes
+   * - S2
+     - The SAR converts by switching the sample plates to its references during hold. A
+       plate at 1.2 V against a 0.6 V well forward-biases the sampling PMOS by 0.6 V.
+     - blocks
+     - The port table limits the plates to 0.4 to 0.8 V during hold. The channel benches
+       drive both plates alike to 0.4 V and 0.8 V, alternating, in every hold phase
+       through kit transmission gates.
+     - channel and sfdr benches, forward_bias_v.
+     - yes
+   * - S3
+     - With pd low while the supply rises, the sequencer's flip-flops start in any state,
+       for example with ready already high.
+     - blocks
+     - The port table and the datasheet require pd high while the supply ramps and until
+       vdd is in range. No power-on reset is built.
+     - channel bench ramps the supply with pd high.
+     - yes
+   * - S4
+     - The forward-bias figure left out the bootstrap's own n-well. When hold pulls Cboot's
+       bottom plate to vss its top plate falls by VDD, and a switch gate still above it
+       forward-biases the series PMOS's drain.
+     - check incomplete
+     - The figure includes every bootstrap's gate node against its series PMOS's n-well at
+       Cboot's top plate, and Cboot's bottom plate and the gate against the substrate.
+     - channel and sfdr benches, forward_bias_bootstrap_v.
+     - yes
+
+Review of the changed plan
+--------------------------
+
+The changes above (folded follower, plate range, power-up rule, bootstrap junctions) were
+reviewed again by a reviewer given only the specification and the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 20 5
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R1
+     - A plate held at 0.8 V and then driven to 0.4 V takes its common node to about
+       -0.1 V at ff_hot, where the off bottom switch leaks about 1.7 mV/ns referred to the
+       array. A real SAR converts in that interval.
+     - blocks a real SAR, not a figure here
+     - The port table states that the SAR's first step drives both plates to 0.6 V, which
+       keeps the common nodes above about 0.1 V. The stand-in keeps the harder 0.4 V and
+       0.8 V drive for the forward-bias figures. No figure reads a sample after the drive.
+     - channel bench, forward_bias_substrate_v. A SAR conversion bench is not built.
+     - partly
+   * - R2
+     - The instant at which a held sample is read was not defined. Read after the
+       stand-in's drive it changes by about 4.8 % of the plate step.
+     - check incomplete
+     - Samples are read 0.5 ns after the bottom fall, after the gate has fallen and before
+       the stand-in acts. Both plates are driven alike.
+     - bluewell/sampling.py and the stand-in's timing in the channel fixture.
+     - yes
+   * - R3
+     - With its n-well on vdd, the follower's input PMOS alone moves the well by 32 mV
+       from 1.08 to 1.32 V.
+     - blocks the new row
+     - The input PMOS's n-well is tied to its source, the well.
+     - well_bias bench, row well_supply_shift.
+     - yes
+   * - R4
+     - The folded follower pulls the well down only with its sink current, and no channel
+       figure sees a well that has not settled at ready.
+     - check incomplete
+     - The channel bench prints well_settle_mv, the well at ready against its value 64
+       cycles later.
+     - channel bench.
+     - yes
+   * - R5
+     - With the plate at 0.8 V, the lowest code near 0.55 V and a 25 mV dip, the forward
+       bias budget gives 0.275 V against its 0.25 V target, and 0.30 V at ff, 1.08 V,
+       100 C.
+     - margin
+     - The lowest code sits at 0.57 V at tt. The ff 1.08 V 100 C case goes to the
+       crossings run, which is not built yet.
+     - channel and sfdr benches at ff_hot.
+     - partly
+   * - R6
+     - A stand-in run from the IP's supply would add its drivers' current to the
+       power-down figure, and one released late would drive the input.
+     - check incomplete
+     - The stand-in's gates are driven by bench sources, its PMOS bulk has a supply of its
+       own, and it releases 0.3 ns before the clock's rising edge.
+     - channel fixture.
+     - yes
+   * - R7
+     - The plan's CPU estimates are about half the measured cost.
+     - margin
+     - Each bench's CPU time is measured and listed in the README, and the well_gain
+       bench runs its two channels as two processes.
+     - README, bench CPU times.
+     - yes
+   * - R8
+     - The supply row cannot by itself make one code per process hold, because a fixed
+       code moves by about 60 mV over temperature.
+     - check incomplete
+     - The row is stated as the follower's supply rejection. The trim record gives the
+       bow at both temperature ends.
+     - well_bias bench, doc/trim_record.md.
+     - yes
