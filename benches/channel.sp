@@ -9,8 +9,8 @@ bluewell_sampler channel: supply ramp, wake-up, first sample, step, sine, power-
 .param t_step={t_clock+153*period+0.3n}
 .param t_sine={t_clock+157*period+0.3n}
 .param t_sleep={t_clock+192*period+3n}
-.param t_idle={t_clock+200*period}
-.param t_end={t_clock+209*period}
+.param t_idle={t_clock+212*period}
+.param t_end={t_clock+221*period}
 .param f_sine={1/(32*period)}
 .csparam period={period}
 .csparam t_wake={t_wake}

@@ -200,6 +200,8 @@ def write_record(runs, chosen):
     temp, vdd = PLAIN_CONDITION
     text = f"""# Well trim record
 
+Written by scripts/trim.py (`make trim`) together with benches/trim_codes.sp.
+
 The trim code of each process is the highest code whose worst bow over the runs of that process is within
 {FLOOR_OHM} ohm of the smallest worst bow. The two sides of the pair differ by up to {sides:.2f} ohm in the same run,
 so smaller differences are not resolved, and a higher code leaves more margin against forward bias of the

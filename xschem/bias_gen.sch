@@ -56,3 +56,27 @@ C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=Cwire model=cparasitic C=10f spicep
 C {lab_pin.sym} 1200 -30 0 0 {name=l17 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1200 30 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {mirror gate wiring} 1240 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 500 0 0 {name=MPinvert l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 470 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 500 2 0 {name=l32 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 920 530 0 0 {name=l33 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 920 500 0 0 {name=l34 sig_type=std_logic lab=vdd}
+T {static inverter} 940 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MNinvert l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 0 {name=l35 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 1180 500 2 0 {name=l36 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1220 530 0 0 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 500 0 0 {name=l38 sig_type=std_logic lab=vss}
+T {static inverter} 1240 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MPwelloff l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 470 0 0 {name=l39 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 500 2 0 {name=l40 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 320 530 0 0 {name=l41 sig_type=std_logic lab=ibias_well}
+C {lab_pin.sym} 320 500 0 0 {name=l42 sig_type=std_logic lab=vdd}
+T {shuts the well_bias mirrors in pd} 340 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPcmoff l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 470 0 0 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 500 2 0 {name=l44 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 620 530 0 0 {name=l45 sig_type=std_logic lab=ibias_cm}
+C {lab_pin.sym} 620 500 0 0 {name=l46 sig_type=std_logic lab=vdd}
+T {shuts the cm_buffer mirror in pd} 640 440 0 0 0.2 0.2 {}
