@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist rtl test signoff check channel trim crossings clean
+.PHONY: all setup netlist rtl test signoff check channel plots trim clean
 
 all: netlist rtl
 
@@ -48,6 +48,10 @@ check: setup all test signoff
 
 channel: setup all
 	signoff sim signoff/bluewell_sampler.toml channel --corner tt
+
+# DATASHEET PLOTS, FROM THE LAST SIGN-OFF RUN
+plots:
+	$(PYTHON) scripts/plot_datasheet.py
 
 # TRIM TABLE
 trim: netlist

@@ -46,3 +46,68 @@ degeneration resistor give 57 to 65 degrees.
 ## well_bias: leakage while disabled
 Holding the output PMOS gate low let current run from the well through the input device
 and the cascode to vss. The cascode gate is switched off while the well is disabled.
+
+## well_bias: undershoot of the well at enable
+With the output PMOS gate held at vss while disabled, the loop wound up while it slewed
+that gate back, and the well undershot to 0.43 V at tt (channel bench), 0.37 V of forward
+bias against a plate at 0.8 V. The gate is now held at a replica of its working level while
+disabled and released 40 ns after enable through an RC delay, a small PMOS pulls the well
+down fast at first, and the fold current is steered to vss until release. The undershoot
+is 2 to 14 mV at every corner and both supply ends (well_bias bench transient).
+
+## well_bias: supply shift of 25 mV at ss_hot
+The NMOS copies in bias_gen and the PMOS mirror of the string lost accuracy with supply,
+because the mirror's top device was in triode at 1.08 V. Composite (self-cascode) mirrors
+in both blocks give 1.9 to 21.7 mV.
+
+## well_bias: slow current tail after pd
+After pd the PMOS mirror gates of well_bias floated toward vdd in subthreshold, and the
+fold current source kept drawing a current that decayed over hundreds of nanoseconds (6.6 uA
+32 ns after pd at tt). The release delay's RC node also crossed its inverter slowly. bias_gen
+now pulls both consumers' mirror gates to vdd in pd, and an NMOS clears the release delay at
+once when well_enable falls. The well_bias supply current 32 ns after pd fell from 6.6 to
+0.9 uA at tt (block split bench, schematic).
+
+## bootstrap: Cboot drained at the end of track
+The series PMOS stayed on while the gate was discharged, so boot_top fell to 0.76 V and the
+bootstrap drew 183 uW. A PMOS from vdd to the series PMOS's gate, on track, turns it off at
+the end of track.
+
+## bootstrap: bottom plate below vss at track start
+The bottom plate floated while the gate charged from Cboot and went to -0.32 V. An NMOS from
+the input to the bottom plate, on track, holds it.
+
+## bootstrap: charge lost through the top-plate charger
+With the bottom plate held at the input, boot_top rose above vdd while a PMOS charger was
+still on, and the lost charge grew with the input. At 0.8 V input the N-side gate never
+turned on. The top plate is now charged by an NMOS driven from a small charge pump.
+
+## core: PMOS switch at 10 um
+The bow of R(v) was -0.4 to -1.5 ohm and grew with the code, so the trim picked the lowest
+code, where the plates went 0.38 V forward against the well. A 4 um PMOS puts the bow near
+zero at tt.
+
+## core: NMOS switch at 30 um
+The pair reached 63.5 ohm at ss_hot 1.08 V against 65 ohm. 34 um gives 56.8 ohm.
+
+## channel: input driven before the supply was up
+The first channel run ramped the inputs with the supply. The switch well is pulled up only
+once vdd exceeds a PMOS threshold, so the input at 0.4 V forward-biased the PMOS switch by
+0.40 V against a well still near 0 V. The inputs are now driven only once vdd is in range,
+which the port table requires.
+
+## channel: stand-in SAR acting inside track
+The clock path adds 0.64 ns (ff_hot) to 1.45 ns (ss_cold) between the clock's falling edge
+and the bottom fall. The SAR stand-in, placed 1.1 ns after the falling edge, drove the plates
+while the switches still conducted, which gave 31 mV of held error and 30 mV of step residue
+at tt. The stand-in now acts from 1.95 to 2.5 ns after the falling edge, after the sample is
+read and before the bottom phase rises again.
+
+## channel bench: input step inside a track phase
+For the same reason the full-scale step, placed 0.6 ns after a falling clock edge, landed
+0.4 ns before a bottom fall, and the residue read 33 mV. The step now comes 0.3 ns after a
+rising clock edge, inside hold at every corner.
+
+## channel: stand-in SAR counted in the power-down current
+The stand-in's PMOS bulks sat on vdd, so the plates' swing charged their junctions from the
+channel's supply. They now have a supply of their own.
