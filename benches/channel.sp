@@ -55,11 +55,12 @@ echo "t_sine $&t_sine" >> timeline.txt
 echo "t_sleep $&t_sleep" >> timeline.txt
 
 * POWER-DOWN, CLOCK RUNNING
+* The well figure is its distance from vdd either way, so a well above vdd counts too.
 let well_gap = v(vdd) - v(xdut.xanalog.well)
 meas tran idd_pd avg i(vvdd) from=$&t_idle to=$&t_end
 meas tran well_drop avg well_gap from=$&t_idle to=$&t_end
 let idd_pd_ua = -idd_pd*1e6
-let well_drop_mv = well_drop*1e3
+let well_drop_mv = abs(well_drop)*1e3
 echo "idd_pd_ua = $&idd_pd_ua"
 echo "well_drop_mv = $&well_drop_mv"
 
