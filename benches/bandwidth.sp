@@ -30,12 +30,14 @@ vpd pd 0 pwl(0 0 {t_ramp} {vdd} {t_wake} {vdd} {t_wake+60p} 0)
 ibias 0 ibias pwl(0 0 {t_ramp} 20u)
 
 * INPUT: DC END PLUS TWO 10 MV TONES ON EACH SIDE, ONCE VDD IS UP
+* The tones are in antiphase on the two sides, as a differential signal is, so that
+* vcm carries no tone current. Each side is still read alone, at its own end.
 vdc_p source_p tone_low_p pwl(0 0 {t_input} 0 {t_input+2n} 0.4 {t_swap} 0.4 {t_swap+100p} 0.8)
 vtone_low_p tone_low_p tone_high_p sin(0 10m {f_low} {t_input+2n} 0 0)
 vtone_high_p tone_high_p 0 sin(0 10m {f_high} {t_input+2n} 0 0)
 vdc_n source_n tone_low_n pwl(0 0 {t_input} 0 {t_input+2n} 0.8 {t_swap} 0.8 {t_swap+100p} 0.4)
-vtone_low_n tone_low_n tone_high_n sin(0 10m {f_low} {t_input+2n} 0 0)
-vtone_high_n tone_high_n 0 sin(0 10m {f_high} {t_input+2n} 0 0)
+vtone_low_n tone_low_n tone_high_n sin(0 -10m {f_low} {t_input+2n} 0 0)
+vtone_high_n tone_high_n 0 sin(0 -10m {f_high} {t_input+2n} 0 0)
 
 .control
 set num_threads=1
