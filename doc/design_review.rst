@@ -67,8 +67,10 @@ Findings on the plan
      - A 1.953125 MHz reference is a quarter cycle in 32 samples, and a differential
        tone averages both ends of the range.
      - blocks
-     - Reference at 7.8125 MHz. Each end measured on one side with the other input at DC.
-       The row takes the lowest.
+     - Reference at 7.8125 MHz. Each end is measured on one side alone. The row takes the
+       lowest. The other side carries the same tones in antiphase at the other end of the
+       range rather than DC, because a tone on one side alone also measures vcm's impedance,
+       which a differential signal never sees (205 MHz against 765 MHz at ss_cold).
      - tests/test_bandwidth.py plants -3 dB on one side and one end.
      - yes
    * - D7

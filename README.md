@@ -29,7 +29,63 @@ common-mode buffer and the well have settled, then raises ready.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: the leaf cells' xschem netlists and the
+sequencer's mapped netlist, simulated in ngspice by `signoff run`. No layout is drawn yet, so
+nothing here is extracted, and the model does not exist yet. Rows that are not met or not
+built stand in signoff/pending with their reasons.
+
+<!-- results: scripts/results_table.py -->
+Figures from the sign-off run of commit 36c4f7b (.ci/run in a clean clone on 8 cores, 22 December 2026). Each corner shows the worst value over its conditions and samples.
+
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Result | From |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | ≤ 8 | mV | 4.198 |  |  |  | met | schematic |
+| function | ≤ 8 | mV | 4.198 | 5.51 | 5.288 | 4.38 | met | schematic |
+| sfdr | ≥ 54 | dB | 76.6 | 69.69 | 74.85 | 86.88 | met | schematic |
+| bandwidth | ≥ 600 | MHz |  | 764.8 | 745.9 |  | met | schematic |
+| offset | ≤ 1.5 | mV | 0.2142 |  |  |  | met | schematic |
+| ktc_snr | ≥ 66 | dB | 68.9 | 69.27 | 69.27 | 68.48 | met | schematic |
+| ready_time | ≤ 128 | cycles | 72 | 72 | 72 | 72 | met | schematic |
+| first_sample | ≤ 0.5 | mV | 0.05328 | 0.2029 | 0.1424 | 0.05763 | met | schematic |
+| no_early_sample | ≤ 0 | samples | 0 | 0 | 0 | 0 | met | schematic |
+| forward_bias_wakeup | ≤ 0.3 | V | 0.09309 | 0.109 | 0.07172 | 0.105 | met | schematic |
+| forward_bias_signal | ≤ 0.3 | V | 0.09532 | 0.0869 | 0.07152 | 0.09354 | met | schematic |
+| well_in_powerdown | ≤ 5 | mV | 0.006445 | 0.006959 | 0.009961 | 0.03614 | met | schematic |
+| bootstrap_startup | ≥ 99 | % | 99.98 | 99.8 | 99.74 | 100 | met | schematic |
+| power | ≤ 2 | mW | 0.6403 |  |  |  | met | schematic |
+| powerdown_current | ≤ 5 | uA |  |  |  | 3.514 | met | schematic |
+| well_floor | ≥ 0.5 | V | 0.5621 | 0.6038 | 0.615 | 0.5486 | met | schematic |
+| cm_buffer_stability | ≥ 60 | deg | 85.06 | 84.67 | 86.89 | 89.54 | met | schematic |
+| well_buffer_stability | ≥ 45 | deg | 70.19 | 75.31 | 75.08 | 68.06 | met | schematic |
+| well_bias_gain | ≥ 6 | dB | -1.295 |  |  |  | not met (stretch) | schematic |
+| model_agreement | ≤ 3 | dB |  |  |  |  | not measured | not run |
+| model_sndr_single | none | dB |  |  |  |  | not measured (stretch) | not run |
+| model_sndr_interleaved | none | dB |  |  |  |  | not measured (stretch) | not run |
+| sequencer_bench | ≤ 0 | failures | 0 |  |  |  | met | RTL |
+| sequencer_reset | ≤ 0 | outputs | 0 |  |  |  | met | RTL |
+| sequencer_route | ≤ 0 | violations |  |  |  |  | not measured | not run |
+| sequencer_setup | ≥ 0 | ns |  |  |  |  | not measured | not run |
+| sequencer_hold | ≥ 0 | ns |  |  |  |  | not measured | not run |
+| well_supply_shift | ≤ 25 | mV | 10.66 | 1.891 | 21.66 | 12.9 | met | schematic |
+| powerdown_current_asleep | ≤ 5 | uA |  |  |  | 3.982 | met | schematic |
+| clock_nonoverlap | ≥ 100 | ps | 187.7 | 302.6 | 298.2 | 131.8 | met | schematic |
+| clock_bottom_lead | ≥ 80 and ≤ 150 | ps | 117.5 | 130.7 | 98.64 | 99.38 | met | schematic |
+| clock_track | ≥ 1.75 | ns | 2.079 | 1.959 | 1.962 | 2.101 | met | schematic |
+<!-- end of results -->
+
+The stretch row well_bias_gain is not met: against the same channel with its well tied to
+vdd, the trimmed well changes SFDR by -1.3 dB at tt, because the trim hardly moves the bow of
+this switch pair (see The well trim below). Two figures have no row. In the same run
+(schematic), a full-scale step between two samples leaves at most 1.23 mV at the bottom fall
+(step_residue_mv, ss_cold), and the well at ready lies within 0.62 mV of its value 64 cycles
+later (well_settle_mv, ss_cold).
+
+![Spectrum of the held samples at tt](doc/sfdr_spectrum_tt.png)
+
+![Supply ramp and wake-up at tt](doc/wake_up_tt.png)
+
+The plots are written by scripts/plot_datasheet.py (`make plots`, needs matplotlib) from the
+sfdr and channel benches of the sign-off run named above (commit 36c4f7b), at tt, on the schematic.
 
 ## Tools this project needs
 
@@ -49,6 +105,31 @@ Two commands do all set-up on a fresh machine:
 
 `.ci/run` calls `make check`.
 
+## Run time
+
+Each run is one ngspice process on one thread. The times below are the wall times of single
+runs inside the sign-off run of commit 36c4f7b (.ci/run in a clean clone, eight runs at a
+time on 8 cores), which stand close to each run's CPU time.
+
+| Bench | Runs in sign-off | tt (min) | ss_hot (min) |
+|---|---|---|---|
+| channel | 4 corners | 21.0 | 17.6 |
+| sfdr | 4 corners | 22.3 | 18.5 |
+| well_gain | tt, two channels in parallel | 19.7 | not run |
+| bandwidth | ss_cold, ss_hot | not run | 11.8 |
+| offset | 30 mismatch samples at tt | 0.7 each | not run |
+| well_bias | 4 corners, three supplies each | 1.0 | 1.0 |
+| clock_gen | 4 corners | 0.6 | 0.7 |
+| powerdown | ff_hot only (1.2 min), once more for its planted fault | not run | not run |
+| noise, stability, sequencer | 4, 4 and 1 runs | under 0.1 | under 0.1 |
+
+The channel, sfdr and well_gain benches dominate. Each simulates about 210 clock cycles of the
+whole channel, because every channel bench wakes through the real sequencer (72 cycles) and
+the sequencer's 42 standard cells make up most of the transistors. signoff starts the command
+bench well_gain after the decks, so it sets the tail of the run. The whole CI run took 46
+minutes (wall) and 260 CPU-minutes on 8 cores, above the 30 minutes aimed at. None of these
+benches was shortened, because each row needs its whole record.
+
 ## Ports
 
 | Port | Dir | Description |
@@ -63,7 +144,8 @@ Two commands do all set-up on a fresh machine:
 | sample_p, sample_n | out | array plates, driven by the sampling switches in track |
 | common_p, common_n | out | array common nodes, at vcm in track |
 
-Power-up and the SAR must follow three rules:
+Power-up and the SAR must follow three rules. ready, like every output, is undefined
+while vdd is below its range.
 - pd must be high while the supply ramps and until vdd is within 1.08 to 1.32 V. There is no
   power-on reset, so the sequencer is reset only by pd.
 - in_p and in_n are driven only once vdd is in range. Before that the switch well has not
@@ -89,6 +171,35 @@ Wake-up runs in four steps counted on the gated clock:
 | Well | 32 to 72 | the well buffer takes the well down with the plates on the input |
 | Ready | 72 | bottom_release and ready rise at a rising clock edge |
 
+## The well trim
+
+The trim word selects one of eight taps of the well buffer, 0.56 V to 0.91 V at tt. The
+code of each process comes from the smallest bow of the switch pair's R(v) at its real
+bootstrap gate level, from the core_rv bench over both temperature and supply ends
+(`make trim`, record in doc/trim_record.md). With the switch pair as sized (34 um NMOS,
+4 um PMOS) the bootstrapped NMOS dominates, every bow lies within 0.35 ohm of zero, and the
+well moves it by at most 0.11 ohm. The search therefore takes the highest code within its
+resolution, code 7 at every process, which also leaves the most margin against forward bias
+of the switch junctions. The stretch row for the trim's SFDR gain is not met for this
+reason.
+
+## Open items
+
+signoff/pending lists every row and part that is not met or not built, with its reason.
+In short: the Python model and its agreement row, the sequencer's OpenROAD flow and its
+route and slack rows, the core layout with its DRC, LVS and extracted re-simulation, the
+planted circuit fault that must move a model figure and the planted layout fault, the
+crossings run (`make crossings`) and the datasheet. Until these exist `signoff run` ends
+SIGNOFF OPEN at best, and nothing is signed off.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| doc/design_review.rst | review findings on the plan, their fixes and the runs that cover them |
+| doc/design_failures.md | design failures met so far, with cause and fix |
+| doc/trim_record.md | the trim search: bow and well level for every code and run, and the chosen codes |
+
 ## Repository
 
 | Folder | Contents |
@@ -96,7 +207,7 @@ Wake-up runs in four steps counted on the gated clock:
 | xschem/ | leaf cells: clock_gen, bootstrap, core, well_bias, cm_buffer, bias_gen |
 | spice/ | the channel, hand-written SPICE |
 | rtl/ | the wake sequencer in SystemVerilog |
-| scripts/ | synthesis, the mapped netlist to SPICE, the trim search |
+| scripts/ | synthesis, the mapped netlist to SPICE, the trim search, the sequencer bench, the results table and plots |
 | benches/ | ngspice decks, one bench a file, and the trim table |
 | bluewell/ | measurement code: records, FFT and SFDR, bandwidth, forward bias, bench figures |
 | tests/ | pytest tests of the measurement code and the sequencer |

@@ -111,3 +111,10 @@ rising clock edge, inside hold at every corner.
 ## channel: stand-in SAR counted in the power-down current
 The stand-in's PMOS bulks sat on vdd, so the plates' swing charged their junctions from the
 channel's supply. They now have a supply of their own.
+
+## bandwidth bench: tone current through vcm
+With the same tones in phase on both inputs, the tone current of both arrays flowed into vcm,
+whose impedance at 600 MHz (about 1 pF of decoupling behind the buffer) moved the common nodes
+with the input. The bench read 205 MHz at ss_cold. A differential signal puts no current into
+vcm, so the two sides now carry the tones in antiphase, and each side is still read alone at
+its own end of the range: 765 MHz at ss_cold and 746 MHz at ss_hot.
