@@ -125,7 +125,7 @@ time on 8 cores), which stand close to each run's CPU time.
 
 The channel, sfdr and well_gain benches dominate. Each simulates about 210 clock cycles of the
 whole channel, because every channel bench wakes through the real sequencer (72 cycles) and
-the sequencer's 42 standard cells make up most of the transistors. signoff starts the command
+the sequencer's 42 standard cells hold 570 of the channel's 772 MOS devices. signoff starts the command
 bench well_gain after the decks, so it sets the tail of the run. The whole CI run took 46
 minutes (wall) and 260 CPU-minutes on 8 cores, above the 30 minutes aimed at. None of these
 benches was shortened, because each row needs its whole record.
