@@ -12,11 +12,16 @@ RECORD = 128
 TONE_BIN = 57
 
 
-def figures(record, timeline):
+def record_samples(record, timeline):
+    """The 128 held samples of the record, from the first bottom fall after ready and t_record."""
     supply = supply_level(record)
     ready = need(record.crossings("ready", supply / 2, falling=False), 1, "ready")[0]
     falls = bottom_falls(record, supply, after=max(ready, timeline["t_record"]))
-    samples = held(record, need(falls, RECORD, "samples")[:RECORD])
+    return held(record, need(falls, RECORD, "samples")[:RECORD])
+
+
+def figures(record, timeline):
+    samples = record_samples(record, timeline)
     return {
         "sfdr_db": sfdr_db(samples, TONE_BIN),
         "sfdr_spur_bin": spur_bin(samples, TONE_BIN),

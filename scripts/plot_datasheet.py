@@ -14,8 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from bluewell.record import Record  # noqa: E402
-from bluewell.sampling import bottom_falls, held, supply_level  # noqa: E402
-from bluewell.sfdr_figures import RECORD, TONE_BIN  # noqa: E402
+from bluewell.sfdr_figures import RECORD, TONE_BIN, record_samples  # noqa: E402
 from bluewell.spectrum import power_spectrum, sfdr_db  # noqa: E402
 from bluewell.timeline import read_timeline  # noqa: E402
 
@@ -23,9 +22,7 @@ from bluewell.timeline import read_timeline  # noqa: E402
 def spectrum(folder, corner, out):
     record = Record.read(folder / "sfdr.txt")
     timeline = read_timeline(folder / "timeline.txt", ["t_record"])
-    supply = supply_level(record)
-    ready = record.crossings("ready", supply / 2, falling=False)[0]
-    samples = held(record, bottom_falls(record, supply, after=max(ready, timeline["t_record"]))[:RECORD])
+    samples = record_samples(record, timeline)
     power = power_spectrum(samples)
     level = 10 * np.log10(np.maximum(power, 1e-30) / power[TONE_BIN])
     frequency = np.arange(power.size) * 250 / RECORD
