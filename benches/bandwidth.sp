@@ -1,4 +1,4 @@
-bluewell_sampler bandwidth: held tones at 7.8125 and 601.5625 MHz, each side at each end of the range
+bluewell_sampler bandwidth: held tones at 7.8125 and 601.5625 MHz, each side at each end of the range, sequencer outputs driven by the bench
 
 * TIMELINE
 * Two records of 32 samples: P at 0.4 V and N at 0.8 V, then the two ends swapped.
@@ -19,10 +19,8 @@ bluewell_sampler bandwidth: held tones at 7.8125 and 601.5625 MHz, each side at 
 .csparam t_second={t_second}
 .csparam t_end={t_end}
 
-.include channel_fixture.sp
+.include awake_fixture.sp
 .option method=gear reltol=1e-4
-
-xdut vdd 0 in_p in_n clk ibias pd trim2 trim1 trim0 ready sample_p sample_n common_p common_n bluewell_sampler
 
 * SUPPLY RAMP WITH PD HIGH, BIAS
 vvdd vdd 0 pwl(0 0 {t_ramp} {vdd})
@@ -43,12 +41,12 @@ vtone_high_n tone_high_n 0 sin(0 -10m {f_high} {t_input+2n} 0 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ready) v(xdut.xanalog.bottom) v(sample_p) v(sample_n) v(common_p) v(common_n) v(vdd)
+save v(ready) v(xdut.bottom) v(sample_p) v(sample_n) v(common_p) v(common_n) v(vdd)
 tran 10p $&t_end 0 25p
 echo "period $&period" > timeline.txt
 echo "t_first $&t_first" >> timeline.txt
 echo "t_second $&t_second" >> timeline.txt
-let bottom = v(xdut.xanalog.bottom)
+let bottom = v(xdut.bottom)
 wrdata bandwidth.txt vdd ready bottom sample_p sample_n common_p common_n
 .endc
 .end

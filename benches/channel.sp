@@ -46,13 +46,21 @@ set wr_vecnames
 save v(clk) v(pd) v(ready) v(sample_p) v(sample_n) v(common_p) v(common_n) v(source_p) v(source_n) v(in_p) v(in_n) v(vdd)
 + v(xdut.xanalog.bottom) v(xdut.xanalog.well) v(xdut.xanalog.vcm) v(xdut.xanalog.gate_p) v(xdut.xanalog.gate_n)
 + v(xdut.xanalog.xboot_p.boot_top) v(xdut.xanalog.xboot_p.boot_bottom) v(xdut.xanalog.xboot_n.boot_top) v(xdut.xanalog.xboot_n.boot_bottom)
-+ i(vvdd)
++ v(xdut.xanalog.track) i(vvdd)
 tran 10p $&t_end 0 25p
 echo "period $&period" > timeline.txt
 echo "t_wake $&t_wake" >> timeline.txt
 echo "t_step $&t_step" >> timeline.txt
 echo "t_sine $&t_sine" >> timeline.txt
 echo "t_sleep $&t_sleep" >> timeline.txt
+
+* POWER, WHOLE CHANNEL, 32 WHOLE CYCLES OF THE FULL-SCALE SINE
+let supply_power = -v(vdd)*i(vvdd)
+let t_power = t_sine + 2*period - 0.3n
+let t_power_end = t_power + 32*period
+meas tran power avg supply_power from=$&t_power to=$&t_power_end
+let power_mw = power*1e3
+echo "power_mw = $&power_mw"
 
 * POWER-DOWN, CLOCK RUNNING
 * The well figure is its distance from vdd either way, so a well above vdd counts too.
@@ -65,6 +73,7 @@ echo "idd_pd_ua = $&idd_pd_ua"
 echo "well_drop_mv = $&well_drop_mv"
 
 let bottom = v(xdut.xanalog.bottom)
+let track = v(xdut.xanalog.track)
 let well = v(xdut.xanalog.well)
 let vcm = v(xdut.xanalog.vcm)
 let gate_p = v(xdut.xanalog.gate_p)
@@ -73,6 +82,6 @@ let boot_top_p = v(xdut.xanalog.xboot_p.boot_top)
 let boot_bottom_p = v(xdut.xanalog.xboot_p.boot_bottom)
 let boot_top_n = v(xdut.xanalog.xboot_n.boot_top)
 let boot_bottom_n = v(xdut.xanalog.xboot_n.boot_bottom)
-wrdata channel.txt vdd clk pd ready bottom sample_p sample_n common_p common_n source_p source_n in_p in_n well vcm gate_p gate_n boot_top_p boot_bottom_p boot_top_n boot_bottom_n
+wrdata channel.txt vdd clk pd ready bottom track sample_p sample_n common_p common_n source_p source_n in_p in_n well vcm gate_p gate_n boot_top_p boot_bottom_p boot_top_n boot_bottom_n
 .endc
 .end

@@ -20,7 +20,7 @@ xdut vdd vss clk pd track_enable bottom_release clk_gated track track_b bottom h
 
 * LOADS
 * sequencer clock input, twelve flip-flops
-cseq clk_gated 0 25f
+.include sequencer_clock_load.sp
 * two bottom-plate switches, 30 um by 0.13 um
 vcm vcm 0 0.3
 xbottom1 vcm bottom vcm 0 sg13_lv_nmos w=30u l=0.13u ng=6 m=1

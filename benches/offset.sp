@@ -15,8 +15,9 @@ bluewell_sampler offset: zero differential input, 20 cycles, one mismatch sample
 .option method=gear reltol=1e-4
 
 * ANALOG PART, WAKE STEPS HELD DONE
-* The sequencer is left out to keep each mismatch sample short; its outputs are
-* held at their ready state from the start.
+* The sequencer is left out to keep each mismatch sample short. Its outputs are
+* held at their ready state from the start, and its flip-flops load clk_gated.
+.include sequencer_clock_load.sp
 xdut vdd 0 in_p in_n clk ibias pd trim2 trim1 trim0 track_enable well_enable bottom_release clk_gated
 + sample_p sample_n common_p common_n sampler_analog
 vvdd vdd 0 pwl(0 0 {t_ramp} {vdd})

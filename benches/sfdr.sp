@@ -1,4 +1,4 @@
-bluewell_sampler sfdr: full-scale 111.328125 MHz, 57 cycles in 128 samples
+bluewell_sampler sfdr: full-scale 111.328125 MHz, 57 cycles in 128 samples, sequencer outputs driven by the bench
 
 * TIMELINE
 .param period=4n
@@ -14,10 +14,8 @@ bluewell_sampler sfdr: full-scale 111.328125 MHz, 57 cycles in 128 samples
 .csparam t_record={t_record}
 .csparam t_end={t_end}
 
-.include channel_fixture.sp
+.include awake_fixture.sp
 .option method=gear reltol=1e-4
-
-xdut vdd 0 in_p in_n clk ibias pd trim2 trim1 trim0 ready sample_p sample_n common_p common_n bluewell_sampler
 
 * SUPPLY RAMP WITH PD HIGH, BIAS
 vvdd vdd 0 pwl(0 0 {t_ramp} {vdd})
@@ -35,30 +33,23 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(pd) v(ready) v(sample_p) v(sample_n) v(common_p) v(common_n) v(source_p) v(source_n) v(in_p) v(in_n) v(vdd)
-+ v(xdut.xanalog.bottom) v(xdut.xanalog.well) v(xdut.xanalog.vcm) v(xdut.xanalog.gate_p) v(xdut.xanalog.gate_n)
-+ v(xdut.xanalog.xboot_p.boot_top) v(xdut.xanalog.xboot_p.boot_bottom) v(xdut.xanalog.xboot_n.boot_top) v(xdut.xanalog.xboot_n.boot_bottom)
-+ i(vvdd)
++ v(xdut.bottom) v(xdut.well) v(xdut.vcm) v(xdut.gate_p) v(xdut.gate_n)
++ v(xdut.xboot_p.boot_top) v(xdut.xboot_p.boot_bottom) v(xdut.xboot_n.boot_top) v(xdut.xboot_n.boot_bottom) v(xdut.track)
 tran 10p $&t_end 0 25p
 echo "period $&period" > timeline.txt
 echo "t_wake $&t_wake" >> timeline.txt
 echo "t_record $&t_record" >> timeline.txt
 
-* POWER OVER THE RECORD, WHOLE CYCLES
-let supply_power = -v(vdd)*i(vvdd)
-let t_power_end = t_record + 128*period
-meas tran power avg supply_power from=$&t_record to=$&t_power_end
-let power_mw = power*1e3
-echo "power_mw = $&power_mw"
-
-let bottom = v(xdut.xanalog.bottom)
-let well = v(xdut.xanalog.well)
-let vcm = v(xdut.xanalog.vcm)
-let gate_p = v(xdut.xanalog.gate_p)
-let gate_n = v(xdut.xanalog.gate_n)
-let boot_top_p = v(xdut.xanalog.xboot_p.boot_top)
-let boot_bottom_p = v(xdut.xanalog.xboot_p.boot_bottom)
-let boot_top_n = v(xdut.xanalog.xboot_n.boot_top)
-let boot_bottom_n = v(xdut.xanalog.xboot_n.boot_bottom)
-wrdata sfdr.txt vdd clk pd ready bottom sample_p sample_n common_p common_n source_p source_n in_p in_n well vcm gate_p gate_n boot_top_p boot_bottom_p boot_top_n boot_bottom_n
+let bottom = v(xdut.bottom)
+let track = v(xdut.track)
+let well = v(xdut.well)
+let vcm = v(xdut.vcm)
+let gate_p = v(xdut.gate_p)
+let gate_n = v(xdut.gate_n)
+let boot_top_p = v(xdut.xboot_p.boot_top)
+let boot_bottom_p = v(xdut.xboot_p.boot_bottom)
+let boot_top_n = v(xdut.xboot_n.boot_top)
+let boot_bottom_n = v(xdut.xboot_n.boot_bottom)
+wrdata sfdr.txt vdd clk pd ready bottom track sample_p sample_n common_p common_n source_p source_n in_p in_n well vcm gate_p gate_n boot_top_p boot_bottom_p boot_top_n boot_bottom_n
 .endc
 .end

@@ -6,7 +6,7 @@ import numpy as np
 
 from bluewell import post
 from bluewell.record import RecordError
-from bluewell.sampling import bottom_falls, held, need, source, supply_level
+from bluewell.sampling import bottom_falls, held, need, phase_timing, source, supply_level
 
 LATER_SAMPLE = 64
 SINE_SAMPLES = 32
@@ -39,6 +39,7 @@ def figures(record, timeline):
     # sine
     sine = need(samples[samples > timeline["t_sine"]], SINE_SKIP + SINE_SAMPLES, "sine samples")[SINE_SKIP:SINE_SKIP + SINE_SAMPLES]
     error = held(record, sine) - source(record, sine)
+    clock_to_bottom, track = phase_timing(record, supply, sine)
 
     # well at ready against its value 64 cycles later
     well_ready, well_later = record.at("well", [ready, ready + LATER_SAMPLE * period])
@@ -61,6 +62,8 @@ def figures(record, timeline):
         "step_residue_mv": 1e3 * abs(step_sample - settled),
         "boot_charge_pct": min(charge),
         "well_settle_mv": 1e3 * abs(well_ready - well_later),
+        "clock_to_bottom_ps": 1e12 * clock_to_bottom,
+        "track_ns": 1e9 * track,
     }
 
 

@@ -37,3 +37,21 @@ def need(times, count, what):
     if len(times) < count:
         raise RecordError(f"{what}: {len(times)} found where {count} are needed")
     return times
+
+
+def phase_timing(record, supply, falls):
+    """Mean delay from the clock's falling edge to each bottom fall, and mean length of the track phases that end there."""
+    half = supply / 2
+    clock_falls = record.crossings("clk", half, falling=True)
+    track_rises = record.crossings("track", half, falling=False)
+    track_falls = record.crossings("track", half, falling=True)
+    delays, lengths = [], []
+    for fall in np.atleast_1d(falls):
+        clock, rise, end = clock_falls[clock_falls <= fall], track_rises[track_rises < fall], track_falls[track_falls > fall]
+        if not (clock.size and rise.size and end.size):
+            raise RecordError(f"no clock edge or track phase around the bottom fall at {fall:.4g} s")
+        delays.append(fall - clock[-1])
+        lengths.append(end[0] - rise[-1])
+    if not delays:
+        raise RecordError("no bottom fall to time")
+    return float(np.mean(delays)), float(np.mean(lengths))

@@ -5,27 +5,35 @@ import sys
 import numpy as np
 
 from bluewell import post
-from bluewell.sampling import bottom_falls, held, need, supply_level
+from bluewell.sampling import bottom_falls, held, need, phase_timing, supply_level
 from bluewell.spectrum import sfdr_db, spur_bin
 
 RECORD = 128
 TONE_BIN = 57
 
 
-def record_samples(record, timeline):
-    """The 128 held samples of the record, from the first bottom fall after ready and t_record."""
+def record_falls(record, timeline):
+    """The 128 bottom falls of the record, from the first after ready and t_record."""
     supply = supply_level(record)
     ready = need(record.crossings("ready", supply / 2, falling=False), 1, "ready")[0]
     falls = bottom_falls(record, supply, after=max(ready, timeline["t_record"]))
-    return held(record, need(falls, RECORD, "samples")[:RECORD])
+    return need(falls, RECORD, "samples")[:RECORD]
+
+
+def record_samples(record, timeline):
+    return held(record, record_falls(record, timeline))
 
 
 def figures(record, timeline):
-    samples = record_samples(record, timeline)
+    falls = record_falls(record, timeline)
+    samples = held(record, falls)
+    clock_to_bottom, track = phase_timing(record, supply_level(record), falls)
     return {
         "sfdr_db": sfdr_db(samples, TONE_BIN),
         "sfdr_spur_bin": spur_bin(samples, TONE_BIN),
         "held_swing_v": float(np.ptp(samples)),
+        "clock_to_bottom_ps": 1e12 * clock_to_bottom,
+        "track_ns": 1e9 * track,
     }
 
 

@@ -12,6 +12,7 @@ from bluewell.record import Record, RecordError
 from bluewell.timeline import read_timeline
 
 ROOT = Path(__file__).resolve().parents[1]
+CHANNEL = ROOT / "spice/bluewell_sampler.spice"
 OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 TIMEOUT = 3600
 
@@ -30,14 +31,22 @@ def tie_well(channel):
     return tied
 
 
+def laid_in(path, channel):
+    """A deck's text with its includes laid in, the channel netlist replaced by `channel`."""
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            target = (path.parent / words[1]).resolve()
+            lines.append(channel if target == CHANNEL else laid_in(target, channel))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def deck(header, netlist, channel):
-    """The sfdr bench with its includes laid in, so that the channel can be swapped."""
-    fixture = (ROOT / "benches/channel_fixture.sp").read_text()
-    fixture = fixture.replace(".include trim_codes.sp", (ROOT / "benches/trim_codes.sp").read_text())
-    fixture = fixture.replace(".include ../spice/bluewell_sampler.spice", channel)
-    bench = (ROOT / "benches/sfdr.sp").read_text()
-    title, body = bench.split("\n", 1)
-    body = body.replace(".include channel_fixture.sp", fixture)
+    """The sfdr bench with the given channel, ahead of the signoff header and cell netlists."""
+    title, body = laid_in(ROOT / "benches/sfdr.sp", channel).split("\n", 1)
     return "\n".join([title, f".include {header}", f".include {netlist}", body])
 
 
@@ -61,7 +70,7 @@ def main():
         print(f"well gain: {missing} is not set", file=sys.stderr)
         return 1
     try:
-        channel = (ROOT / "spice/bluewell_sampler.spice").read_text()
+        channel = CHANNEL.read_text()
         variants = {"trimmed": channel, "tied": tie_well(channel)}
         with ThreadPoolExecutor(max_workers=2) as pool:
             futures = {name: pool.submit(simulate, folder / name, deck(header, netlist, text)) for name, text in variants.items()}

@@ -8,6 +8,7 @@ from bluewell.record import RecordError
 from synthetic import PERIOD, SUPPLY, record
 
 STEP = 20e-12
+TRACK_LAG = 100e-12  # track follows the clock, so bottom falls this much before it
 WAKE, READY_EDGE = 10.4 * PERIOD, 84  # pd falls mid low phase; ready rises 100 ps after edge 84
 TIMELINE = {"period": PERIOD, "t_wake": WAKE, "t_step": 150.65 * PERIOD, "t_sine": 154.65 * PERIOD, "t_sleep": 192.75 * PERIOD}
 
@@ -34,8 +35,9 @@ def channel(errors=None, early=0, well_drift=0.0):
         held[start:end] = differential[start] + errors.get(index, 0.0)
     boot = np.where(time < ready_time + 50 * PERIOD, 0.99, 1.0) * SUPPLY
     well = 0.6 + well_drift * np.clip((time - ready_time) / (64 * PERIOD), 0, 1)
+    track = np.where(np.mod(time - STEP / 2 - TRACK_LAG, PERIOD) < PERIOD / 2, SUPPLY, 0.0)
     columns = {
-        "vdd": np.full_like(time, SUPPLY), "clk": clk, "pd": pd, "ready": ready, "bottom": bottom,
+        "vdd": np.full_like(time, SUPPLY), "clk": clk, "pd": pd, "ready": ready, "bottom": bottom, "track": track,
         "sample_p": 0.3 + held / 2, "common_p": np.full_like(time, 0.3),
         "sample_n": 0.3 - held / 2, "common_n": np.full_like(time, 0.3),
         "source_p": source_p, "source_n": source_n,
@@ -51,6 +53,8 @@ def test_clean_channel():
     assert result["first_sample_error_mv"] == pytest.approx(0, abs=1e-6)
     assert result["held_error_mv"] < 0.5  # the source moves during the hold delay
     assert result["boot_charge_pct"] == pytest.approx(99, abs=1e-6)
+    assert result["clock_to_bottom_ps"] == pytest.approx(0, abs=1e-3)
+    assert result["track_ns"] == pytest.approx(1e9 * PERIOD / 2, abs=1e-6)
 
 
 @pytest.mark.parametrize("drift", [2e-3, -2e-3])
