@@ -38,11 +38,25 @@ $(BUILD)/rtl/wake_sequencer.spice: $(BUILD)/rtl/wake_sequencer.v scripts/mapped_
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run at once, the drawn core's on CORE_JOBS of the cores. The logs are
+# printed once both runs have ended, and a failed run then fails the target.
+CORE_JOBS ?= 2
+MODEL_JOBS := $(shell echo $$(( $(JOBS) > $(CORE_JOBS) + 1 ? $(JOBS) - $(CORE_JOBS) : 1 )))
+
 signoff: all
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config -j $(JOBS) || exit 1; \
-	done
+	@mkdir -p $(BUILD)/logs
+	@pids=""; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		case $$name in bluewell_core) jobs=$(CORE_JOBS);; *) jobs=$(MODEL_JOBS);; esac; \
+		echo "signoff run $$config -j $$jobs"; \
+		( signoff run $$config -j $$jobs > $(BUILD)/logs/$$name.log 2>&1; echo $$? > $(BUILD)/logs/$$name.status ) & \
+		pids="$$pids $$!"; \
+	done; wait $$pids; \
+	failed=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "==== signoff run $$config"; cat $(BUILD)/logs/$$name.log; \
+		test "$$(cat $(BUILD)/logs/$$name.status)" = 0 || failed=1; \
+	done; exit $$failed
 
 check: setup all test signoff
 

@@ -2,15 +2,15 @@ bluewell_sampler channel: supply ramp, wake-up, first sample, step, sine, power-
 
 * TIMELINE
 .param period=4n
-.param t_ramp=40n
+.param t_ramp=20n
 .param t_input={t_ramp+4n}
-.param t_clock=48n
-.param t_wake={t_clock+12*period+3n}
-.param t_step={t_clock+153*period+0.3n}
-.param t_sine={t_clock+157*period+0.3n}
-.param t_sleep={t_clock+192*period+3n}
-.param t_idle={t_clock+212*period}
-.param t_end={t_clock+221*period}
+.param t_clock=28n
+.param t_wake={t_clock+4*period+3n}
+.param t_step={t_clock+145*period+0.3n}
+.param t_sine={t_clock+149*period+0.3n}
+.param t_sleep={t_clock+184*period+3n}
+.param t_idle={t_clock+196*period}
+.param t_end={t_clock+204*period}
 .param f_sine={1/(32*period)}
 .csparam period={period}
 .csparam t_wake={t_wake}
@@ -21,7 +21,10 @@ bluewell_sampler channel: supply ramp, wake-up, first sample, step, sine, power-
 .csparam t_end={t_end}
 
 .include channel_fixture.sp
-.option method=gear reltol=1e-4
+
+* This bench alone runs at reltol 1e-3, which halves its run time. Against 1e-4 every figure
+* stayed within its margin at tt (README, Run time).
+.option method=gear reltol=1e-3
 
 xdut vdd 0 in_p in_n clk ibias pd trim2 trim1 trim0 ready sample_p sample_n common_p common_n bluewell_sampler
 

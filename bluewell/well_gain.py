@@ -8,11 +8,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from bluewell import sfdr_figures
+from bluewell.decks import CHANNEL, ROOT, laid_in
 from bluewell.record import Record, RecordError
 from bluewell.timeline import read_timeline
 
-ROOT = Path(__file__).resolve().parents[1]
-CHANNEL = ROOT / "spice/bluewell_sampler.spice"
 OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 TIMEOUT = 3600
 
@@ -31,22 +30,10 @@ def tie_well(channel):
     return tied
 
 
-def laid_in(path, channel):
-    """A deck's text with its includes laid in, the channel netlist replaced by `channel`."""
-    lines = []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include":
-            target = (path.parent / words[1]).resolve()
-            lines.append(channel if target == CHANNEL else laid_in(target, channel))
-        else:
-            lines.append(line)
-    return "\n".join(lines)
-
-
 def deck(header, netlist, channel):
     """The sfdr bench with the given channel, ahead of the signoff header and cell netlists."""
-    title, body = laid_in(ROOT / "benches/sfdr.sp", channel).split("\n", 1)
+    bench = ROOT / "benches/sfdr.sp"
+    title, body = laid_in(bench.read_text(), bench.parent, channel).split("\n", 1)
     return "\n".join([title, f".include {header}", f".include {netlist}", body])
 
 

@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+"""Clock-to-bottom delay and track length of the channel bench against its twin with the sequencer's outputs driven."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from bluewell.decks import ROOT, laid_in  # noqa: E402
+
+BUILD = ROOT / "build" / "clock_load"
+CORNERS = ("tt", "ss_hot")
+FIGURES = ("clock_to_bottom_ps", "track_ns")
+LIMIT_PS = 10
+CELLS = ["clock_gen", "bootstrap", "core", "well_bias", "cm_buffer", "bias_gen"]
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def driven_twin():
+    """The channel deck with the sequencer replaced by the awake fixture's driven outputs and clock load."""
+    bench = ROOT / "benches" / "channel.sp"
+    text = bench.read_text()
+    text, fixtures = re.subn(r"(?m)^\.include channel_fixture\.sp$", ".include awake_fixture.sp", text)
+    text, duts = re.subn(r"(?m)^xdut .* bluewell_sampler\n", "", text)
+    if fixtures != 1 or duts != 1:
+        sys.exit("clock load check: the channel bench no longer has one fixture include and one channel instance")
+    title, body = laid_in(text, bench.parent).split("\n", 1)
+    title = title.replace("bluewell_sampler channel:", "bluewell_sampler channel, sequencer outputs driven by the bench:")
+    return title + "\n" + body.replace("xdut.xanalog.", "xdut.") + "\n"
+
+
+def config():
+    cells = "".join(f'\n[[cell]]\nname = "{cell}"\nschematic = "build/xschem/{cell}.spice"\n' for cell in CELLS)
+    return f"""include = "signoff/bluewell_sampler.limits.toml"
+name = "clock_load"
+{cells}
+[[cell]]
+name = "wake_sequencer"
+schematic = "build/rtl/wake_sequencer.spice"
+
+[[bench]]
+name = "channel"
+deck = "benches/channel.sp"
+post = "python3 -m bluewell.channel_figures"
+minutes = 120
+
+[[bench]]
+name = "channel_driven"
+deck = "{(BUILD / 'channel_driven.sp').relative_to(ROOT)}"
+post = "python3 -m bluewell.channel_figures"
+minutes = 120
+"""
+
+
+def figures(log):
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in FIGURES if name not in found]
+    if missing:
+        sys.exit(f"clock load check: {log} printed no {' '.join(missing)}")
+    return found
+
+
+def main():
+    BUILD.mkdir(parents=True, exist_ok=True)
+    (BUILD / "channel_driven.sp").write_text(driven_twin())
+    (BUILD / "check.toml").write_text(config())
+    out = BUILD / "signoff"
+    command = ["signoff", "sim", str((BUILD / "check.toml").relative_to(ROOT)), "channel", "channel_driven",
+               "-j", "4", "--corner", ",".join(CORNERS), "--out", str(out.relative_to(ROOT))]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (BUILD / "signoff.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        sys.exit(f"clock load check: signoff sim failed, see {BUILD / 'signoff.log'}")
+    worst = 0.0
+    print("| Corner | Bench | clock to bottom fall (ps) | track (ns) |")
+    print("|---|---|---|---|")
+    for corner in CORNERS:
+        real = figures(out / "spec" / "channel" / corner / "run.log")
+        driven = figures(out / "spec" / "channel_driven" / corner / "run.log")
+        for name, found in (("channel", real), ("channel_driven", driven)):
+            print(f"| {corner} | {name} | {found['clock_to_bottom_ps']:.1f} | {found['track_ns']:.4f} |")
+        worst = max(worst, abs(real["clock_to_bottom_ps"] - driven["clock_to_bottom_ps"]),
+                    1e3 * abs(real["track_ns"] - driven["track_ns"]))
+    print(f"largest difference = {worst:.1f} ps (at most {LIMIT_PS} ps)")
+    return 0 if worst <= LIMIT_PS else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
