@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist rtl test signoff check channel plots trim clean
+.PHONY: all setup netlist rtl test signoff check channel plots trim clock-load clean
 
 all: netlist rtl
 
@@ -70,6 +70,10 @@ plots:
 # TRIM TABLE
 trim: netlist
 	$(PYTHON) scripts/trim.py
+
+# DRIVEN BENCHES AGAINST THE CHANNEL BENCH, CLOCK TIMING
+clock-load: all
+	$(PYTHON) scripts/clock_load_check.py
 
 clean:
 	rm -rf $(BUILD)
