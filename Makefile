@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist rtl test signoff check channel plots trim clean
+.PHONY: all setup netlist rtl layout test signoff check channel plots trim clean
 
 all: netlist rtl
 
@@ -33,6 +33,13 @@ $(BUILD)/rtl/wake_sequencer.v: rtl/wake_sequencer.sv scripts/synth_wake_sequence
 
 $(BUILD)/rtl/wake_sequencer.spice: $(BUILD)/rtl/wake_sequencer.v scripts/mapped_to_spice.py
 	$(PYTHON) scripts/mapped_to_spice.py $< $@
+
+# CORE LAYOUT
+layout: $(BUILD)/layout/core.gds
+
+$(BUILD)/layout/core.gds: layout/core.py $(BUILD)/xschem/core.spice
+	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz -r layout/core.py
+	@test -s $@
 
 # TESTS AND SIGN-OFF
 test: setup
