@@ -85,22 +85,6 @@ C {lab_pin.sym} 1900 230 0 0 {name=l56 sig_type=std_logic lab=common_p}
 C {sg13g2_pr/cap_cmim.sym} 2050 200 0 0 {name=Cunit_p15 model=cap_cmim w=6.4u l=6.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 2050 170 0 0 {name=l57 sig_type=std_logic lab=sample_p}
 C {lab_pin.sym} 2050 230 0 0 {name=l58 sig_type=std_logic lab=common_p}
-C {sg13g2_pr/cap_cpara.sym} 0 300 0 0 {name=Csample_p model=cparasitic C=25f spiceprefix=X}
-C {lab_pin.sym} 0 270 0 0 {name=l59 sig_type=std_logic lab=sample_p}
-C {lab_pin.sym} 0 330 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {array top plate route} 30 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 300 0 0 {name=Ccommon_p model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 200 270 0 0 {name=l61 sig_type=std_logic lab=common_p}
-C {lab_pin.sym} 200 330 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {array bottom plate to substrate} 230 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 300 0 0 {name=Cinput_p model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 400 270 0 0 {name=l63 sig_type=std_logic lab=in_p}
-C {lab_pin.sym} 400 330 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {input route} 430 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=Cgate_p model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 270 0 0 {name=l65 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 600 330 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {gate route in the core} 630 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MNswitch_n l=0.13u w=34u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l67 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} -20 700 2 0 {name=l68 sig_type=std_logic lab=gate_n}
@@ -168,35 +152,3 @@ C {lab_pin.sym} 1900 930 0 0 {name=l108 sig_type=std_logic lab=common_n}
 C {sg13g2_pr/cap_cmim.sym} 2050 900 0 0 {name=Cunit_n15 model=cap_cmim w=6.4u l=6.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 2050 870 0 0 {name=l109 sig_type=std_logic lab=sample_n}
 C {lab_pin.sym} 2050 930 0 0 {name=l110 sig_type=std_logic lab=common_n}
-C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=Csample_n model=cparasitic C=25f spiceprefix=X}
-C {lab_pin.sym} 0 970 0 0 {name=l111 sig_type=std_logic lab=sample_n}
-C {lab_pin.sym} 0 1030 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {array top plate route} 30 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 1000 0 0 {name=Ccommon_n model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 200 970 0 0 {name=l113 sig_type=std_logic lab=common_n}
-C {lab_pin.sym} 200 1030 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {array bottom plate to substrate} 230 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1000 0 0 {name=Cinput_n model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 400 970 0 0 {name=l115 sig_type=std_logic lab=in_n}
-C {lab_pin.sym} 400 1030 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {input route} 430 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1000 0 0 {name=Cgate_n model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 970 0 0 {name=l117 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 600 1030 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {gate route in the core} 630 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=Cwell model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1570 0 0 {name=l119 sig_type=std_logic lab=well}
-C {lab_pin.sym} 0 1630 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {shared well route} 30 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 1600 0 0 {name=Ctrack_b model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 1570 0 0 {name=l121 sig_type=std_logic lab=track_b}
-C {lab_pin.sym} 200 1630 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {PMOS gate route} 230 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1600 0 0 {name=Cbottom model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 400 1570 0 0 {name=l123 sig_type=std_logic lab=bottom}
-C {lab_pin.sym} 400 1630 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {bottom gate route} 430 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1600 0 0 {name=Cvcm model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 600 1570 0 0 {name=l125 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 600 1630 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {vcm route} 630 1590 0 0 0.2 0.2 {}
