@@ -118,3 +118,11 @@ whose impedance at 600 MHz (about 1 pF of decoupling behind the buffer) moved th
 with the input. The bench read 205 MHz at ss_cold. A differential signal puts no current into
 vcm, so the two sides now carry the tones in antiphase, and each side is still read alone at
 its own end of the range: 765 MHz at ss_cold and 746 MHz at ss_hot.
+
+## core layout: minimum area of via stack pads
+The first drawing joined the substrate ties to the dummy ring and the bottom switches' gates
+to their bus through via_stack PCells with two vias in one row. Such a stack leaves a
+0.7 by 0.2 um pad on each layer it passes, under the 0.144 um² minimum area of Metal2, Metal3
+and Metal4 (M2.d, M3.d, M4.d: six, four and four errors). These stacks now have two rows.
+The gate stack sits just above its Metal1 strap, so that its taller Metal1 pad stays clear of
+the source and drain strips.
