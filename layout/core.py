@@ -49,8 +49,8 @@ def read_netlist(path):
             ports = words[2:]
         elif words[0].startswith("X"):
             params = {key: value(text) for key, text in (word.split("=") for word in words if "=" in word)}
-            nets = [word for word in words[1:] if "=" not in word]
-            devices[words[0][1:]] = {"nets": nets[:-1], "model": nets[-1], **params}
+            model = [word for word in words[1:] if "=" not in word][-1]
+            devices[words[0][1:]] = {"model": model, **params}
     return ports, devices
 
 
@@ -132,6 +132,8 @@ class Mos:
         self.kind = "pmos" if "pmos" in device["model"] else "nmos"
         self.cell = pcell(self.kind, w=device["w"], l=device["l"], ng=int(device["ng"]))
         self.finger = device["w"] * 1e6 / int(device["ng"])
+        if abs(self.finger * 100 - round(self.finger * 100)) > 1e-6:
+            raise RuntimeError(f"{name}: finger width {self.finger} um is off the 10 nm grid")
         self.strips = shapes_of(self.cell, "Metal1")
         self.fingers = shapes_of(self.cell, "GatPoly")
         self.width = self.strips[-1].right + 0.07
@@ -181,28 +183,38 @@ pitch_x = round(unit_w + 1.6, 2)  # TopMetal1 plates 1.7 apart, Metal5 plates 0.
 pitch_y = round(unit_l + 1.6, 2)
 columns = len(COLUMNS) + 2
 rows = ROWS + 2
-axis = ((columns - 1) * pitch_x + unit_w) / 2
+
+# Where a P column meets an N column the plates are moved 1.4 um further apart, because
+# the side-wall capacitance of the plates couples the two sides in antiphase. The gaps
+# are mirror-symmetric and equal, so the centroids still coincide.
+SIDE_GAP = 1.4
+owners = "D" + COLUMNS + "D"
+column_x = [0.0]
+for left, right_owner in zip(owners, owners[1:]):
+    extra = SIDE_GAP if {left, right_owner} == {"P", "N"} else 0.0
+    column_x.append(round(column_x[-1] + pitch_x + extra, 3))
+axis = (column_x[-1] + unit_w) / 2
 mirror = pya.DTrans(pya.DTrans.M90, pya.DVector(2 * axis, 0))
 sides = {"p": Side(pya.DTrans(), "p"), "n": Side(mirror, "n")}
 
 
 def centre(column, row):
-    return column * pitch_x + unit_w / 2, row * pitch_y + unit_l / 2
+    return column_x[column] + unit_w / 2, row * pitch_y + unit_l / 2
 
 
 for column in range(columns):
     for row in range(rows):
-        both.place(unit, column * pitch_x, row * pitch_y)
+        both.place(unit, column_x[column], row * pitch_y)
 
 # dummy ring, both plates on vss
-right = (columns - 1) * pitch_x + unit_w
+right = column_x[-1] + unit_w
 height = (rows - 1) * pitch_y + unit_l
 for layer, grow in (("Metal5", 0.6), ("TopMetal1", -0.05)):
     both.box(layer, -grow, -grow, right + grow, unit_l + grow)
     both.box(layer, -grow, height - unit_l - grow, right + grow, height + grow)
     both.box(layer, -grow, -grow, unit_w + grow, height + grow)
     both.box(layer, right - unit_w - grow, -grow, right + grow, height + grow)
-ring_gaps = [(column * pitch_x + unit_w + (pitch_x - unit_w) / 2, y)
+ring_gaps = [((column_x[column] + unit_w + column_x[column + 1]) / 2, y)
              for column in range(columns - 1) for y in (unit_l / 2, height - unit_l / 2)]
 ring_gaps += [(x, row * pitch_y + unit_l + (pitch_y - unit_l) / 2)
               for row in range(rows - 1) for x in (unit_w / 2, right - unit_w / 2)]
@@ -212,7 +224,7 @@ for x, y in ring_gaps:
 # active columns: top plates on TopMetal1, bottom plates on Metal5
 for index, owner in enumerate(COLUMNS):
     column = index + 1
-    x0, y0, y1 = column * pitch_x, pitch_y, ROWS * pitch_y + unit_l
+    x0, y0, y1 = column_x[column], pitch_y, ROWS * pitch_y + unit_l
     both.box("TopMetal1", x0 + 0.05, y0 + 0.05, x0 + unit_w - 0.05, y1 - 0.05)
     both.box("Metal5", x0 - 0.6, y0 - 0.6, x0 + unit_w + 0.6, y1 + 0.6)
 
@@ -238,7 +250,7 @@ common_column = COLUMNS.index("P") + 1
 sample_x, drop_y = centre(sample_column, 1)
 common_x = centre(common_column, 1)[0]
 
-# The ntap1 PCell draws nBuLay around its tap, which NBL.a wants 1 um wide.
+# A narrower ntap1 fails the kit's deck (Pin.e at 0.6 um, NBL.a at 0.5 um).
 tap_width = 1.0
 tap = pcell("ntap1", w=tap_width * 1e-6, l=parallel.finger * 1e-6)
 tap_x = axis - tap_width / 2
