@@ -126,3 +126,19 @@ to their bus through via_stack PCells with two vias in one row. Such a stack lea
 and Metal4 (M2.d, M3.d, M4.d: six, four and four errors). These stacks now have two rows.
 The gate stack sits just above its Metal1 strap, so that its taller Metal1 pad stays clear of
 the source and drain strips.
+
+## core layout: plates of the two sides coupled in antiphase
+The first array had every column at an 8.0 um pitch, so the Metal5 bottom plates of
+neighbouring P and N columns were 0.4 um apart and their TopMetal1 top plates 1.7 um apart.
+The extraction gave 27.1 fF between common_p and common_n and 17.6 fF between sample_p and
+sample_n. A differential signal swings these in antiphase, so each counts about twice, and
+the bandwidth bench on the extracted core read 696 MHz at ss_cold and 681 MHz at ss_hot
+(873 and 833 MHz on the schematic without wire loads). The five P to N column boundaries are
+now 1.4 um wider. The couplings fell to 12.0 and 12.7 fF, the bench reads 727 and 703 MHz,
+and the cell grew from 4585 to 4988 um². The boundaries are mirror-symmetric and equal, so
+both centroids stay on the array's centre.
+
+## core layout: width of the ntap1 well tap
+The kit's deck refuses narrow ntap1 cells. At 0.6 um the PCell's Metal1 pin reaches past its
+Metal1 (Pin.e), and at 0.5 um its nBuLay is narrower than 1 um (NBL.a) as well. A 0.8 um tap
+passed. The shared well's tap is 1 um wide.
