@@ -118,3 +118,27 @@ whose impedance at 600 MHz (about 1 pF of decoupling behind the buffer) moved th
 with the input. The bench read 205 MHz at ss_cold. A differential signal puts no current into
 vcm, so the two sides now carry the tones in antiphase, and each side is still read alone at
 its own end of the range: 765 MHz at ss_cold and 746 MHz at ss_hot.
+
+## core layout: minimum area of via stack pads
+The first drawing joined the substrate ties to the dummy ring and the bottom switches' gates
+to their bus through via_stack PCells with two vias in one row. Such a stack leaves a
+0.7 by 0.2 um pad on each layer it passes, under the 0.144 um² minimum area of Metal2, Metal3
+and Metal4 (M2.d, M3.d, M4.d: six, four and four errors). These stacks now have two rows.
+The gate stack sits just above its Metal1 strap, so that its taller Metal1 pad stays clear of
+the source and drain strips.
+
+## core layout: plates of the two sides coupled in antiphase
+The first array had every column at an 8.0 um pitch, so the Metal5 bottom plates of
+neighbouring P and N columns were 0.4 um apart and their TopMetal1 top plates 1.7 um apart.
+The extraction gave 27.1 fF between common_p and common_n and 17.6 fF between sample_p and
+sample_n. A differential signal swings these in antiphase, so each counts about twice, and
+the bandwidth bench on the extracted core read 696 MHz at ss_cold and 681 MHz at ss_hot
+(873 and 833 MHz on the schematic without wire loads). The five P to N column boundaries are
+now 1.4 um wider. The couplings fell to 12.0 and 12.7 fF, the bench reads 727 and 703 MHz,
+and the cell grew from 4585 to 4988 um². The boundaries are mirror-symmetric and equal, so
+both centroids stay on the array's centre.
+
+## core layout: width of the ntap1 well tap
+The kit's deck refuses narrow ntap1 cells. At 0.6 um the PCell's Metal1 pin reaches past its
+Metal1 (Pin.e), and at 0.5 um its nBuLay is narrower than 1 um (NBL.a) as well. A 0.8 um tap
+passed. The shared well's tap is 1 um wide.
