@@ -7,11 +7,12 @@ xdut vdd 0 in_p in_n clk ibias pd trim2 trim1 trim0 track_enable well_enable bot
 + sample_p sample_n common_p common_n sampler_analog
 
 * WAKE STEPS
-* Each output rises at the rising clk edge on which the sequencer raises it, counted from
-* the first edge after pd falls, one pin-gate and clock-to-output delay later (0.75 to 0.8 ns
-* at tt, with the sequencer's own 0.2 ns edge).
+* Each output rises in the clock cycle in which the sequencer raises it, counted from the
+* first rising clk edge after pd falls. The sequencer's own flops take 0.75 to 0.8 ns at tt,
+* which at ss would come before clk_late rises and cut the first track phase, so the bench
+* waits 1.5 ns, inside the clock's high phase at every corner.
 .param t_first_edge = {t_clock + (floor((t_wake - t_clock)/period) + 1)*period}
-.param wake_delay = 0.8n
+.param wake_delay = 1.5n
 .param wake_edge = 200p
 .param t_track_enable = {t_first_edge + 15*period + wake_delay}
 .param t_well_enable = {t_first_edge + 31*period + wake_delay}

@@ -17,17 +17,22 @@ CELLS = ["clock_gen", "bootstrap", "core", "well_bias", "cm_buffer", "bias_gen"]
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-def driven_twin():
-    """The channel deck with the sequencer replaced by the awake fixture's driven outputs and clock load."""
+def decks():
+    """The channel deck and its driven twin, both at the reltol of the other benches.
+
+    The twin has the sequencer replaced by the awake fixture's driven outputs and clock load. Both
+    run at reltol 1e-4 because at the channel bench's own 1e-3 its edge times move by up to 25 ps.
+    """
     bench = ROOT / "benches" / "channel.sp"
-    text = bench.read_text()
-    text, fixtures = re.subn(r"(?m)^\.include channel_fixture\.sp$", ".include awake_fixture.sp", text)
-    text, duts = re.subn(r"(?m)^xdut .* bluewell_sampler\n", "", text)
-    if fixtures != 1 or duts != 1:
-        sys.exit("clock load check: the channel bench no longer has one fixture include and one channel instance")
-    title, body = laid_in(text, bench.parent).split("\n", 1)
+    text, options = re.subn(r"(?m)^\.option method=gear reltol=1e-3$", ".option method=gear reltol=1e-4", bench.read_text())
+    twin, fixtures = re.subn(r"(?m)^\.include channel_fixture\.sp$", ".include awake_fixture.sp", text)
+    twin, duts = re.subn(r"(?m)^xdut .* bluewell_sampler\n", "", twin)
+    if options != 1 or fixtures != 1 or duts != 1:
+        sys.exit("clock load check: the channel bench no longer has one reltol option, one fixture include and one channel instance")
+    sequencer = laid_in(text, bench.parent) + "\n"
+    title, body = laid_in(twin, bench.parent).split("\n", 1)
     title = title.replace("bluewell_sampler channel:", "bluewell_sampler channel, sequencer outputs driven by the bench:")
-    return title + "\n" + body.replace("xdut.xanalog.", "xdut.") + "\n"
+    return {"channel_sequencer": sequencer, "channel_driven": title + "\n" + body.replace("xdut.xanalog.", "xdut.") + "\n"}
 
 
 def config():
@@ -40,8 +45,8 @@ name = "wake_sequencer"
 schematic = "build/rtl/wake_sequencer.spice"
 
 [[bench]]
-name = "channel"
-deck = "benches/channel.sp"
+name = "channel_sequencer"
+deck = "{(BUILD / 'channel_sequencer.sp').relative_to(ROOT)}"
 post = "python3 -m bluewell.channel_figures"
 minutes = 120
 
@@ -67,10 +72,11 @@ def figures(log):
 
 def main():
     BUILD.mkdir(parents=True, exist_ok=True)
-    (BUILD / "channel_driven.sp").write_text(driven_twin())
+    for name, text in decks().items():
+        (BUILD / f"{name}.sp").write_text(text)
     (BUILD / "check.toml").write_text(config())
     out = BUILD / "signoff"
-    command = ["signoff", "sim", str((BUILD / "check.toml").relative_to(ROOT)), "channel", "channel_driven",
+    command = ["signoff", "sim", str((BUILD / "check.toml").relative_to(ROOT)), "channel_sequencer", "channel_driven",
                "-j", "4", "--corner", ",".join(CORNERS), "--out", str(out.relative_to(ROOT))]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (BUILD / "signoff.log").write_text(done.stdout + done.stderr)
@@ -80,9 +86,9 @@ def main():
     print("| Corner | Bench | clock to bottom fall (ps) | track (ns) |")
     print("|---|---|---|---|")
     for corner in CORNERS:
-        real = figures(out / "spec" / "channel" / corner / "run.log")
+        real = figures(out / "spec" / "channel_sequencer" / corner / "run.log")
         driven = figures(out / "spec" / "channel_driven" / corner / "run.log")
-        for name, found in (("channel", real), ("channel_driven", driven)):
+        for name, found in (("channel_sequencer", real), ("channel_driven", driven)):
             print(f"| {corner} | {name} | {found['clock_to_bottom_ps']:.1f} | {found['track_ns']:.4f} |")
         worst = max(worst, abs(real["clock_to_bottom_ps"] - driven["clock_to_bottom_ps"]),
                     1e3 * abs(real["track_ns"] - driven["track_ns"]))
