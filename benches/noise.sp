@@ -32,9 +32,9 @@ rhold hold_source hold 50
 * BOOTSTRAP CHARGE
 * In track each Cboot floats between the input and the switch gate, so DC gives it no
 * level, and leakage sets one far from a real track phase. A 1 GH inductor from a source
-* at the input plus the boost that Cboot holds in track (0.9 vdd, channel bench) sets each
+* at the input plus the boost that Cboot holds in track (0.81 vdd, channel bench at tt) sets each
 * gate. It is open over the noise band and makes no noise, so the bootstrap's own devices act.
-.param boost=0.9
+.param boost=0.81
 vboost_p boost_p 0 {0.6+boost*vdd}
 vboost_n boost_n 0 {0.6+boost*vdd}
 lboost_p boost_p gate_p 1G
