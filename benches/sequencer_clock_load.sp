@@ -1,10 +1,12 @@
 * wake sequencer clock load on clk_gated
 
-* One flip-flop clock pin: the flop's first clock inverter has the sizes of sg13g2_inv_1,
-* and its second inverter stands for the internal clock wiring behind it.
+* One flip-flop clock pin: the flop's first clock inverter has the sizes of sg13g2_inv_1, and
+* its output drives 4.1 um of gate, about two inv_1 inputs. That load sets the Miller charge
+* of the pin, and with one inv_1 alone the hold phase came 20 ps late at tt.
 .subckt flop_clock_pin clk vdd vss
 xfirst clock_b clk vdd vss sg13g2_inv_1
 xsecond clock clock_b vdd vss sg13g2_inv_1
+xthird clock_other clock_b vdd vss sg13g2_inv_1
 .ends flop_clock_pin
 
 * TWELVE FLIP-FLOPS

@@ -4,6 +4,7 @@
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -13,6 +14,7 @@ BUILD = ROOT / "build" / "clock_load"
 CORNERS = ("tt", "ss_hot")
 FIGURES = ("clock_to_bottom_ps", "track_ns")
 LIMIT_PS = 10
+BENCHES = ("channel_sequencer", "channel_driven")
 CELLS = ["clock_gen", "bootstrap", "core", "well_bias", "cm_buffer", "bias_gen"]
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -58,38 +60,49 @@ minutes = 120
 """
 
 
-def figures(log):
+def figures(folder):
+    """Figures that a run printed, from the deck's log and the post script's."""
+    logs = [folder / "run.log", folder / "post.log"]
+    if not all(log.is_file() for log in logs):
+        sys.exit(f"clock load check: {folder} lacks a run or post log")
     found = {}
-    for line in log.read_text(errors="replace").splitlines():
+    for line in "\n".join(log.read_text(errors="replace") for log in logs).splitlines():
         match = FIGURE.match(line.strip())
         if match:
             found[match.group(1)] = float(match.group(2))
     missing = [name for name in FIGURES if name not in found]
     if missing:
-        sys.exit(f"clock load check: {log} printed no {' '.join(missing)}")
+        sys.exit(f"clock load check: {folder} printed no {' '.join(missing)}")
     return found
 
 
-def main():
-    BUILD.mkdir(parents=True, exist_ok=True)
-    for name, text in decks().items():
-        (BUILD / f"{name}.sp").write_text(text)
-    (BUILD / "check.toml").write_text(config())
-    out = BUILD / "signoff"
-    command = ["signoff", "sim", str((BUILD / "check.toml").relative_to(ROOT)), "channel_sequencer", "channel_driven",
-               "-j", "4", "--corner", ",".join(CORNERS), "--out", str(out.relative_to(ROOT))]
+def simulate(bench):
+    """One bench at both corners, in a folder of its own, so that either can be run again alone."""
+    command = ["signoff", "sim", str((BUILD / "check.toml").relative_to(ROOT)), bench, "-j", "2",
+               "--corner", ",".join(CORNERS), "--out", str((BUILD / bench).relative_to(ROOT))]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (BUILD / "signoff.log").write_text(done.stdout + done.stderr)
+    (BUILD / f"{bench}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        sys.exit(f"clock load check: signoff sim failed, see {BUILD / 'signoff.log'}")
+        sys.exit(f"clock load check: signoff sim of {bench} failed, see {BUILD / f'{bench}.log'}")
+
+
+def main():
+    benches = [name for name in BENCHES if name in sys.argv[1:]] or list(BENCHES)
+    if "--from-logs" not in sys.argv[1:]:
+        BUILD.mkdir(parents=True, exist_ok=True)
+        for name, text in decks().items():
+            (BUILD / f"{name}.sp").write_text(text)
+        (BUILD / "check.toml").write_text(config())
+        with ThreadPoolExecutor(max_workers=len(benches)) as pool:
+            list(pool.map(simulate, benches))
     worst = 0.0
     print("| Corner | Bench | clock to bottom fall (ps) | track (ns) |")
     print("|---|---|---|---|")
     for corner in CORNERS:
-        real = figures(out / "spec" / "channel_sequencer" / corner / "run.log")
-        driven = figures(out / "spec" / "channel_driven" / corner / "run.log")
-        for name, found in (("channel_sequencer", real), ("channel_driven", driven)):
-            print(f"| {corner} | {name} | {found['clock_to_bottom_ps']:.1f} | {found['track_ns']:.4f} |")
+        found = {bench: figures(BUILD / bench / "spec" / bench / corner) for bench in BENCHES}
+        for bench, values in found.items():
+            print(f"| {corner} | {bench} | {values['clock_to_bottom_ps']:.1f} | {values['track_ns']:.4f} |")
+        real, driven = found["channel_sequencer"], found["channel_driven"]
         worst = max(worst, abs(real["clock_to_bottom_ps"] - driven["clock_to_bottom_ps"]),
                     1e3 * abs(real["track_ns"] - driven["track_ns"]))
     print(f"largest difference = {worst:.1f} ps (at most {LIMIT_PS} ps)")
