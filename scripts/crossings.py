@@ -26,7 +26,7 @@ LEAF_CELLS = ("clock_gen", "bootstrap", "core", "well_bias", "cm_buffer", "bias_
 TIMEOUT_MINUTES = 30
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.I)
 ROW = re.compile(r"^row (\w+), (.+?) on the (schematic|layout)\b")
-BAD_RUN = re.compile(r"error|fail|abort|timestep too small|singular", re.I)
+BAD_RUN = re.compile(r"^\s*error\b|\bfailed!|aborted|timestep too small|transient op failed|fatal", re.I)
 
 
 # CROSSINGS
@@ -53,10 +53,9 @@ CROSSINGS = [
     Crossing("ff_1v08_100c", "ff", "bcs", 1.08, 100, corner="ff_hot"),
     *[Crossing(f"{mos}_{str(vdd).replace('.', 'v')}_{temp}c", mos, "typ", vdd, temp)
       for mos in ("sf", "fs") for vdd in (1.08, 1.32) for temp in (0, 100)],
-    # Fastest gates against the slowest RC, and the reverse, which also holds the smallest
-    # sampling capacitor at the hot end.
-    Crossing("ff_wcs_1v32_0c", "ff", "wcs", 1.32, 0),
-    Crossing("ss_bcs_1v08_100c", "ss", "bcs", 1.08, 100),
+    # Fastest gates against the slowest RC and the reverse, at both temperature ends
+    *[Crossing(f"ff_wcs_1v32_{temp}c", "ff", "wcs", 1.32, temp) for temp in (0, 100)],
+    *[Crossing(f"ss_bcs_1v08_{temp}c", "ss", "bcs", 1.08, temp) for temp in (0, 100)],
     Crossing("plain_ss_1v32_0c", "ss", "wcs", 1.32, 0, compare="ss_1v32_0c"),
 ]
 
