@@ -381,7 +381,7 @@ C {lab_pin.sym} 1520 1500 0 0 {name=l216 sig_type=std_logic lab=well}
 T {10 uA, short for low Cgs} 1540 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1500 0 0 {name=MNcascode l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1470 0 0 {name=l217 sig_type=std_logic lab=gate_drive}
-C {lab_pin.sym} 1780 1500 2 0 {name=l218 sig_type=std_logic lab=tap7}
+C {lab_pin.sym} 1780 1500 2 0 {name=l218 sig_type=std_logic lab=tap5}
 C {lab_pin.sym} 1820 1530 0 0 {name=l219 sig_type=std_logic lab=fold}
 C {lab_pin.sym} 1820 1500 0 0 {name=l220 sig_type=std_logic lab=vss}
 T {holds fold near 0.4 V} 1840 1440 0 0 0.2 0.2 {}
