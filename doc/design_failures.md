@@ -118,3 +118,26 @@ whose impedance at 600 MHz (about 1 pF of decoupling behind the buffer) moved th
 with the input. The bench read 205 MHz at ss_cold. A differential signal puts no current into
 vcm, so the two sides now carry the tones in antiphase, and each side is still read alone at
 its own end of the range: 765 MHz at ss_cold and 746 MHz at ss_hot.
+
+## well_bias: supply shift with ff MOS and wcs resistors
+At ff MOS with wcs resistors the well at code 0 moved by 26 mV (0 C) and 44 mV (100 C) from 1.08
+to 1.32 V, against 25 mV allowed. The folding cascode took its gate from tap7, which sits highest
+with wcs resistors, while its Vgs is lowest at ff and hot, so the fold node rose to 0.55 to 0.62 V.
+The follower's input device, whose source is the well at 0.63 V, was left with 50 to 80 mV across
+it and worked in triode, so the well followed the fold node and the supply. The cascode gate is now
+tap5, which sets the fold node near the 0.4 V that the cell was drawn for. The shift is 21 mV at
+ff with wcs resistors and 100 C and 15 mV at ss_hot (was 22 mV), the loop gain at ss rose from 24 to
+39 dB, and the lowest well fell by up to 16 mV (0.533 V at ff_hot and 1.08 V).
+
+## clock_gen: bottom lead at the crossings
+The bottom lead is an RC delay in the track path less the extra gate delay of the bottom path,
+which has about eight more stages (the nand2b, four buffers and the buf_8 against the nand3b,
+the sensing inverter, the nor2 and the inv_4). The sign-off corners move the gates and the RC
+together, so the two cancel. Where they part, the lead leaves the 80 to 150 ps window: 159 ps at ss
+and 1.32 V (0 C), 70 ps at ff and 1.08 V (100 C), 175 to 184 ps with ff MOS against wcs passives and
+17 to 42 ps with ss MOS against bcs passives. With two or three bottom buffers and a shorter rppd the
+gate delays cancel better, but the RC alone moves by 1.5 times between bcs and wcs, and its sensing
+inverter moves it further with temperature and MOS, so no variant tried held the window over both
+the sign-off corners and the crossings (best spread 1.93 against 1.88 allowed). The lead needs a
+generator whose passive and MOS parts cancel, which is more than a small change, so the cases stand
+as a project row and in the pending list.
