@@ -450,6 +450,10 @@ def record(results, revision):
         own = [result for result in results if result.bench is bench]
         sections.append(f"### {bench.name} ({bench.blocks})\n\n{bench_table(bench, own, limits)}")
     failed = [result for result in results if result.error]
+    cpu = ["| Bench | Runs | CPU per run (min) | Total (min) |", "|---|---|---|---|"]
+    for bench in BENCHES:
+        times = [result.cpu_min for result in results if result.bench is bench]
+        cpu.append(f"| {bench.name} | {len(times)} | {min(times):.2f} to {max(times):.2f} | {sum(times):.1f} |")
     total = sum(result.cpu_min for result in results)
     text = [
         START,
@@ -469,6 +473,10 @@ def record(results, revision):
         "pointing at the same header and cells in build/crossings/runs/RUN/stability",
         "",
         "\n\n".join(sections),
+        "",
+        "### CPU time",
+        "",
+        "\n".join(cpu),
         "",
         f"The {len(results)} runs took {total:.1f} CPU-minutes in all. "
         + (f"{len(failed)} runs did not run." if failed else "Every run ran."),

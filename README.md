@@ -173,7 +173,7 @@ Wake-up runs in four steps counted on the gated clock:
 
 ## The well trim
 
-The trim word selects one of eight taps of the well buffer, 0.56 V to 0.91 V at tt. The
+The trim word selects one of eight taps of the well buffer, 0.56 V to 0.90 V at tt. The
 code of each process comes from the smallest bow of the switch pair's R(v) at its real
 bootstrap gate level, from the core_rv bench over both temperature and supply ends
 (`make trim`, record in doc/trim_record.md). With the switch pair as sized (34 um NMOS,
@@ -188,9 +188,15 @@ reason.
 signoff/pending lists every row and part that is not met or not built, with its reason.
 In short: the Python model and its agreement row, the sequencer's OpenROAD flow and its
 route and slack rows, the core layout with its DRC, LVS and extracted re-simulation, the
-planted circuit fault that must move a model figure and the planted layout fault, the
-crossings run (`make crossings`) and the datasheet. Until these exist `signoff run` ends
+planted circuit fault that must move a model figure and the planted layout fault, and the
+datasheet. The bottom lead of clock_gen leaves its 80 to 150 ps window where gate and RC delays
+part (ss at 1.32 V, ff at 1.08 V, fs at 1.08 V and 100 C, MOS against passives), which the project
+row clock_bottom_lead_supply and the pending list carry. Until these are closed `signoff run` ends
 SIGNOFF OPEN at best, and nothing is signed off.
+
+`make crossings` runs each block's shortest bench at those crossings of process, supply,
+temperature and passives, outside CI, and writes its record in doc/crossings.md (about 116
+CPU-minutes, two runs at a time).
 
 ## Documents
 
@@ -198,6 +204,7 @@ SIGNOFF OPEN at best, and nothing is signed off.
 |---|---|
 | doc/design_review.rst | review findings on the plan, their fixes and the runs that cover them |
 | doc/design_failures.md | design failures met so far, with cause and fix |
+| doc/crossings.md | the blocks' benches at the crossings of the sign-off corners, with every figure and run |
 | doc/trim_record.md | the trim search: bow and well level for every code and run, and the chosen codes |
 
 ## Repository
