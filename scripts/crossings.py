@@ -295,11 +295,19 @@ def run_process(command, cwd, environment, log):
     with open(log, "w") as output:
         process = subprocess.Popen(command, cwd=cwd, env=environment, stdout=output, stderr=subprocess.STDOUT,
                                    start_new_session=True)
-        timer = threading.Timer(TIMEOUT_MINUTES * 60, lambda: os.killpg(process.pid, signal.SIGKILL))
+        expired = threading.Event()
+
+        def expire():
+            expired.set()
+            os.killpg(process.pid, signal.SIGKILL)
+
+        timer = threading.Timer(TIMEOUT_MINUTES * 60, expire)
         timer.start()
         _, status, usage = os.wait4(process.pid, 0)
         timer.cancel()
         process.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise RunError(f"timed out after {TIMEOUT_MINUTES} minutes")
     return process.returncode, (usage.ru_utime + usage.ru_stime) / 60
 
 
