@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist rtl layout test signoff check channel plots trim clock-load clean
+.PHONY: all setup netlist rtl layout test signoff check channel plots trim clock-load crossings clean
 
 all: netlist rtl layout
 
@@ -81,6 +81,10 @@ trim: netlist
 # DRIVEN BENCHES AGAINST THE CHANNEL BENCH, CLOCK TIMING
 clock-load: all
 	$(PYTHON) scripts/clock_load_check.py
+
+# CROSSINGS OF THE CORNERS, OUTSIDE CI
+crossings: all
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf $(BUILD)
