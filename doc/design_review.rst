@@ -239,3 +239,78 @@ reviewed again by a reviewer given only the specification and the changed plan.
        bow at both temperature ends.
      - well_bias bench, doc/trim_record.md.
      - yes
+
+Review of the first landing
+---------------------------
+
+The first landing was read in netlists, waveforms and a clean-clone CI run, and the change of
+the bench plan that follows was reviewed by a reviewer given only the specification and the
+changed plan (C5 to C7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 20 5
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - C2
+     - 570 of the channel's 772 MOS are the sequencer's standard cells, and CI took 46 to
+       54 minutes on 8 cores.
+     - margin
+     - The sfdr, bandwidth and well_gain benches drive the sequencer's four outputs from the
+       bench, in its order and in the clock cycles in which it raises them, and say so in
+       their title lines. The offset bench holds them at their ready state. The power row
+       reads the channel bench, which keeps the real sequencer.
+     - the timed CI run in the README (Run time).
+     - yes
+   * - C3
+     - Nothing ran at ss with 1.32 V, ff with 1.08 V, sf, fs, or with passives against
+       transistors.
+     - check incomplete
+     - ``make crossings`` runs each block's shortest bench there. The well follower's fold
+       cascode moved to tap5, which brought the supply shift with ff MOS and wcs passives
+       from 44 to 21 mV. The bottom lead leaves its window at the crossings and stays open.
+     - doc/crossings.md, project row clock_bottom_lead_supply (pending).
+     - yes
+   * - C4
+     - The noise bench drove the core's gates from an ideal source in place of the
+       bootstrap.
+     - rule broken
+     - The bench holds the real bootstrap cells in their track state. A 1 GH inductor from
+       a source at the input plus the track boost sets each floating gate's DC level and is
+       open over the noise band. The figure at ff_hot is 68.56 dB against 68.48 dB before
+       (extracted core, schematic elsewhere).
+     - noise bench, row ktc_snr.
+     - yes
+   * - C5
+     - In a kind-analog configuration that lists only the core, a deck that includes the
+       other leaf netlists gets their devices at top level.
+     - run void
+     - signoff/bluewell_core.toml lists every leaf cell, the core with its layout and the
+       others with their schematics and no layout.
+     - the analog configuration's bandwidth run.
+     - yes
+   * - C6
+     - A bench that drops the sequencer also drops its twelve flip-flops' clock pins from
+       clk_gated, which lengthens the track phase against the channel.
+     - figures off
+     - Driven benches and the clock_gen bench carry a stand-in of the twelve clock pins, each
+       the flop's first clock inverter with its own load. ``make clock-load`` runs the
+       channel bench and its driven twin at reltol 1e-4. With one inverter alone the track
+       phase was 14 ps (tt) and 19 ps (ss_hot) short. With the flop's load the largest
+       difference is 9.8 ps (track length at ss_hot), and clock to bottom fall agrees within
+       0.5 ps.
+     - ``make clock-load`` (scripts/clock_load_check.py), recorded in the README.
+     - yes
+   * - C7
+     - Even after C2, the channel bench at every corner and the command benches started last
+       hold CI near 35 minutes.
+     - margin
+     - The channel bench alone runs at reltol 1e-3 on a timeline shortened by 29 cycles, and
+       both sign-off configurations run at once.
+     - the timed CI run in the README (Run time).
+     - yes
