@@ -118,3 +118,12 @@ whose impedance at 600 MHz (about 1 pF of decoupling behind the buffer) moved th
 with the input. The bench read 205 MHz at ss_cold. A differential signal puts no current into
 vcm, so the two sides now carry the tones in antiphase, and each side is still read alone at
 its own end of the range: 765 MHz at ss_cold and 746 MHz at ss_hot.
+
+## sfdr bench: held sample read after the stand-in SAR had started
+With the sequencer's clock load on clk_gated, the bottom phase falls 1.6 ns after the clock's
+falling edge at ss_cold, so the post read the held sample 2.0 ns after that edge, 45 ps after
+the stand-in SAR began to drive the plates at 1.95 ns. The SAR's alternating 0.4 V and 0.8 V
+levels leaked into the held samples through the half-on switches, and the sfdr bench read
+66.8 dB at ss_cold (bin 43). Read 0.3 ns after the bottom fall, with the sampling switch
+already off, the same record gives 72.5 dB. The stand-in now starts 2.1 ns after the clock's
+falling edge, which still ends 60 ps before the bottom phase rises at ff_hot.
