@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist rtl test signoff check channel plots trim clean
+.PHONY: all setup netlist rtl test signoff check channel plots trim sfdr-floor clean
 
 all: netlist rtl
 
@@ -56,6 +56,10 @@ plots:
 # TRIM TABLE
 trim: netlist
 	$(PYTHON) scripts/trim.py
+
+# NUMERICAL FLOOR OF THE SFDR BENCH, OUTSIDE CI
+sfdr-floor: netlist
+	$(PYTHON) scripts/sfdr_breakdown.py --floor
 
 clean:
 	rm -rf $(BUILD)
