@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Choose the well trim code of each process from the bow of the switch pair's R(v)."""
+"""Choose the well trim code of each process from the spurs of the awake sampler at 109.375 MHz."""
 
 import os
 import re
@@ -10,7 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "trim"
-BENCH = ROOT / "benches" / "core_rv.sp"
+BENCH = ROOT / "benches" / "sampler_spur.sp"
+CELLS = ("clock_gen", "bootstrap", "core", "well_bias", "cm_buffer", "bias_gen")
 CODES = range(8)
 WELL_AT_VDD = 8
 PROCESS_IDS = {"tt": 0, "ss": 1, "ff": 2, "sf": 3, "fs": 4}
@@ -19,32 +20,25 @@ TEMPERATURES = (0, 100)
 SUPPLIES = (1.08, 1.32)
 PLAIN_PROCESSES = ("sf", "fs")
 PLAIN_CONDITION = (27, 1.2)
-FLOOR_OHM = 0.15
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+RESOLUTION_DB = 2.0
+FORWARD_LIMIT_V = 0.25
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|inf)\s*$")
 
 CONFIG = """include = "signoff/bluewell_sampler.limits.toml"
 name = "trim"
 
+[spice]
+options = "method=gear reltol=1e-4"
+""" + "".join(f"""
 [[cell]]
-name = "bootstrap"
-schematic = "build/xschem/bootstrap.spice"
-
-[[cell]]
-name = "core"
-schematic = "build/xschem/core.spice"
-
-[[cell]]
-name = "bias_gen"
-schematic = "build/xschem/bias_gen.spice"
-
-[[cell]]
-name = "well_bias"
-schematic = "build/xschem/well_bias.spice"
-
+name = "{cell}"
+schematic = "build/xschem/{cell}.spice"
+""" for cell in CELLS) + """
 [[bench]]
-name = "core_rv"
-deck = "benches/core_rv.sp"
-minutes = 10
+name = "sampler_spur"
+deck = "benches/sampler_spur.sp"
+post = "python3 -m bluewell.spur_figures"
+minutes = 45
 """
 
 
@@ -57,22 +51,21 @@ def figures(text):
     return found
 
 
-def bows(found, where):
+def per_code(found, where):
     result = {}
     for code in list(CODES) + [WELL_AT_VDD]:
         try:
-            result[code] = (found[f"bow_p_c{code}"] + found[f"bow_n_c{code}"]) / 2
-            result[f"well{code}"] = found[f"well_c{code}"]
-            result[f"forward{code}"] = found[f"forward_plate_well_c{code}"]
-            result[f"sides{code}"] = abs(found[f"bow_p_c{code}"] - found[f"bow_n_c{code}"])
+            result[code] = {"sfdr": found[f"sfdr_c{code}"], "bin": int(found[f"spur_bin_c{code}"]),
+                            "well": found[f"well_c{code}"], "forward": found[f"forward_plate_well_c{code}"],
+                            "drift": found[f"well_drift_mv_c{code}"]}
         except KeyError:
-            sys.exit(f"trim: {where} printed no bow or well for code {code}")
+            sys.exit(f"trim: {where} printed no spur, well or forward bias for code {code}")
     return result
 
 
 # SIGNOFF CORNERS
 
-def run_signoff(simulate):
+def run_signoff(simulate, quick=False):
     BUILD.mkdir(parents=True, exist_ok=True)
     config = BUILD / "trim.toml"
     config.write_text(CONFIG)
@@ -81,23 +74,25 @@ def run_signoff(simulate):
         corners = ",".join(SIGNOFF_CORNERS.values())
         temps = ",".join(str(t) for t in TEMPERATURES)
         supplies = ",".join(str(v) for v in SUPPLIES)
-        command = ["signoff", "sim", str(config.relative_to(ROOT)), "core_rv", "-j", "2", "--corner", corners,
-                   "--at", f"temp={temps}", "--at", f"vdd={supplies}", "--out", str(out.relative_to(ROOT))]
+        command = ["signoff", "sim", str(config.relative_to(ROOT)), "sampler_spur", "-j", "3", "--corner", corners,
+                   "--out", str(out.relative_to(ROOT))]
+        if not quick:
+            command[-2:-2] = ["--at", f"temp={temps}", "--at", f"vdd={supplies}"]
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         (BUILD / "signoff.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0:
             sys.exit(f"trim: signoff sim failed, see {BUILD / 'signoff.log'}")
-    logs = sorted((out / "spec" / "core_rv").glob("*/run.log"))
-    if len(logs) != len(SIGNOFF_CORNERS) * len(TEMPERATURES) * len(SUPPLIES):
+    folders = sorted(path for path in (out / "spec" / "sampler_spur").glob("*") if path.is_dir())
+    expected = len(SIGNOFF_CORNERS) * (1 if quick else len(TEMPERATURES) * len(SUPPLIES))
+    if len(folders) != expected:
         sys.exit(f"trim: missing signoff runs in {out}")
     runs = []
-    for log in logs:
-        found = figures(log.read_text())
-        corner = log.parent.name
-        process = next((p for p, c in SIGNOFF_CORNERS.items() if corner.startswith(c)), None)
+    for folder in folders:
+        text = "".join(log.read_text() for log in (folder / "run.log", folder / "post.log") if log.exists())
+        process = next((p for p, c in SIGNOFF_CORNERS.items() if folder.name.startswith(c)), None)
         if process is None:
-            sys.exit(f"trim: unexpected run folder {corner}")
-        runs.append((process, corner, bows(found, corner)))
+            sys.exit(f"trim: unexpected run folder {folder.name}")
+        runs.append((process, folder.name, per_code(figures(text), folder.name)))
     return runs
 
 
@@ -111,17 +106,21 @@ def plain_deck(process, temp, vdd):
               ".lib cornerRES.lib res_typ",
               ".lib cornerCAP.lib cap_typ",
               f".param vdd={vdd} process_id={PROCESS_IDS[process]}",
-              f".temp {temp}"]
+              f".temp {temp}",
+              f".include {ROOT / 'spice' / 'bluewell_sampler.spice'}",
+              f".include {ROOT / 'benches' / 'sequencer_clock_load.sp'}"]
     cells = []
-    for cell in ("bootstrap", "core", "bias_gen", "well_bias"):
+    for cell in CELLS:
         text = (ROOT / "build" / "xschem" / f"{cell}.spice").read_text()
         text = text.replace("**.subckt", ".subckt").replace("**.ends", ".ends")
         cells.append("\n".join(line for line in text.splitlines() if line.strip() != ".end"))
+    stdcells = pdk / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
     folder = BUILD / "plain" / f"{process}_{temp}c_{vdd}v"
     folder.mkdir(parents=True, exist_ok=True)
     init = (pdk / "libs.tech" / "ngspice" / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(init)
-    (folder / "run.sp").write_text("\n".join(header + cells + lines[1:]) + "\n")
+    (folder / "run.sp").write_text("\n".join(header + [f".include {stdcells}"] + cells + body) + "\n")
     return folder
 
 
@@ -134,44 +133,48 @@ def run_plain(process, simulate=True):
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                               env=environment)
         (folder / "run.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0 or "rror" in done.stdout + done.stderr:
+        if done.returncode != 0 or re.search(r"(?m)^Error", done.stdout + done.stderr):
             sys.exit(f"trim: ngspice failed in {folder}")
-    log = folder / "run.log"
-    if not log.exists():
+        post = subprocess.run([sys.executable, "-m", "bluewell.spur_figures", str(folder)], cwd=ROOT,
+                              capture_output=True, text=True)
+        (folder / "post.log").write_text(post.stdout + post.stderr)
+        if post.returncode != 0:
+            sys.exit(f"trim: no spurs from {folder}, see post.log")
+    logs = [folder / "run.log", folder / "post.log"]
+    if not all(log.exists() for log in logs):
         sys.exit(f"trim: no run in {folder}")
-    return process, f"{process} {temp} C {vdd} V", bows(figures(log.read_text()), folder.name)
+    text = "".join(log.read_text() for log in logs)
+    return process, f"{process} {temp} C {vdd} V", per_code(figures(text), folder.name)
 
 
 # CHOICE
 
+def worst(runs, process, code, key):
+    values = [result[code][key] for p, _, result in runs if p == process]
+    return min(values) if key == "sfdr" else max(values)
+
+
 def choose(runs):
-    """Highest code whose worst bow is within the measurement floor of the best one.
+    """Highest code whose worst SFDR is within the resolution of the best, among codes clear of forward bias.
 
     A higher code sets a higher well, which leaves more margin against forward bias of the
-    PMOS switch junctions, so ties within the floor go to it.
+    PMOS switch junctions, so ties within the resolution go to it.
     """
     chosen = {}
     for process in PROCESS_IDS:
-        own = [bow for p, _, bow in runs if p == process]
-        if not own:
+        if not any(p == process for p, _, _ in runs):
             continue
-        worst = {code: max(abs(bow[code]) for bow in own) for code in CODES}
-        best = min(worst.values())
-        chosen[process] = max(code for code in CODES if worst[code] <= best + FLOOR_OHM)
+        allowed = [code for code in CODES if worst(runs, process, code, "forward") <= FORWARD_LIMIT_V]
+        if not allowed:
+            sys.exit(f"trim: every code of {process} forward-biases a switch junction by more than {FORWARD_LIMIT_V} V")
+        best = max(worst(runs, process, code, "sfdr") for code in allowed)
+        chosen[process] = max(code for code in allowed if worst(runs, process, code, "sfdr") >= best - RESOLUTION_DB)
     return chosen
-
-
-def worst_bow(runs, process, code):
-    return max((bow[code] for p, _, bow in runs if p == process), key=abs)
-
-
-def worst_forward(runs, process, code):
-    return max(bow[f"forward{code}"] for p, _, bow in runs if p == process)
 
 
 def write_table(chosen):
     code = {p: chosen.get(p, chosen["tt"]) for p in PROCESS_IDS}
-    text = f"""* Well trim code of each process, written by scripts/trim.py from the core_rv bench
+    text = f"""* Well trim code of each process, written by scripts/trim.py from the sampler_spur bench
 .param trim_code = {{process_id == 1 ? {code['ss']} : (process_id == 2 ? {code['ff']} : (process_id == 3 ? {code['sf']} : (process_id == 4 ? {code['fs']} : {code['tt']})))}}
 .param trim2 = {{floor(trim_code / 4)}}
 .param trim1 = {{floor(trim_code / 2) - 2 * floor(trim_code / 4)}}
@@ -180,65 +183,75 @@ def write_table(chosen):
     (ROOT / "benches" / "trim_codes.sp").write_text(text)
 
 
-def write_record(runs, chosen):
+def table(runs, key, form):
     header = "| Process | Run | " + " | ".join(f"code {c}" for c in CODES) + " | well at vdd |"
     rule = "|---" * (len(CODES) + 3) + "|"
-    rows = []
-    for process, where, bow in runs:
-        cells = " | ".join(f"{bow[c]:.2f}" for c in list(CODES) + [WELL_AT_VDD])
-        rows.append(f"| {process} | {where} | {cells} |")
-    choices = "\n".join(f"| {p} | {chosen[p]} | {worst_bow(runs, p, chosen[p]):.2f} | {worst_forward(runs, p, chosen[p]):.3f} |"
-                        for p in chosen)
-    sides = max(bow[f"sides{c}"] for _, _, bow in runs for c in list(CODES) + [WELL_AT_VDD])
-    spread = max(max(bow[c] for c in list(CODES) + [WELL_AT_VDD]) - min(bow[c] for c in list(CODES) + [WELL_AT_VDD])
-                 for _, _, bow in runs)
-    wells = []
-    for process, where, bow in runs:
-        cells = " | ".join(f"{bow[f'well{c}']:.3f}" for c in list(CODES) + [WELL_AT_VDD])
-        wells.append(f"| {process} | {where} | {cells} |")
+    rows = [f"| {process} | {where} | " + " | ".join(form(result[c][key]) for c in list(CODES) + [WELL_AT_VDD]) + " |"
+            for process, where, result in runs]
+    return "\n".join([header, rule] + rows)
+
+
+def write_record(runs, chosen, quick=False):
+    choices = "\n".join(
+        f"| {p} | {chosen[p]} | {worst(runs, p, chosen[p], 'sfdr'):.1f} | {worst(runs, p, WELL_AT_VDD, 'sfdr'):.1f} "
+        f"| {worst(runs, p, chosen[p], 'forward'):.3f} |" for p in chosen)
+    drift = max(abs(result[c]["drift"]) for _, _, result in runs for c in list(CODES) + [WELL_AT_VDD])
     missing = [p for p in PROCESS_IDS if p not in chosen]
     temp, vdd = PLAIN_CONDITION
     text = f"""# Well trim record
 
 Written by scripts/trim.py (`make trim`) together with benches/trim_codes.sp.
 
-The trim code of each process is the highest code whose worst bow over the runs of that process is within
-{FLOOR_OHM} ohm of the smallest worst bow. The two sides of the pair differ by up to {sides:.2f} ohm in the same run,
-so smaller differences are not resolved, and a higher code leaves more margin against forward bias of the
-PMOS switch junctions.
-The bow is the mean of R at 0.4 V and 0.8 V input minus R at 0.6 V, in ohm, for the sampling switch pair
-(sg13_lv_nmos in parallel with sg13_lv_pmos) at its real bootstrap gate level.
-Each value is the mean of the two sides.
-Over the eight codes and the well at vdd the bow moves by at most {spread:.2f} ohm in any run, so the well trim
-has little effect on the bow of this switch pair, and every bow is far below the 4 ohm allocated to it.
-Every figure comes from the schematic, through the core_rv bench (benches/core_rv.sp) with the bootstrap, core, bias_gen and well_bias cells.
+The SFDR of the channel at 111.3 MHz is set by dynamic errors of the awake sampler, not by the DC bow of the
+switch pair's R(v) (doc/sfdr_breakdown.md). The largest spurs are the image of the input about half the clock
+rate, from the switch resistance moving with the plate level that the SAR left behind, and the third harmonic of
+the tracking error, and the well acts on both only through the PMOS switch's share of the pair's conductance.
+The trim criterion is therefore the SFDR of the held samples of the awake sampler itself, at each code.
 
-The well comes from the well_bias and bias_gen schematics with the trim word set to the code and 20 uA into ibias.
-The last column holds well_enable low, so the well is pulled to vdd.
-The tt, ss and ff runs are `signoff sim` of core_rv at the corners tt, ss_cold and ff_hot, moved to 0 and 100 C and to 1.08 and 1.32 V.
-The run folder names give corner, temperature and supply.
-The forward bias is the largest voltage of the inputs and sample plates over the well in the run at that code,
-mostly the kick of the plate when the switches turn on at the 0.8 V input.
-The sf and fs runs are plain ngspice at {temp} C and {vdd} V with typical resistors and capacitors.
+The sampler_spur bench (benches/sampler_spur.sp) runs the channel's analog part with the stand-in SAR and the
+sequencer's clock load, with a full-scale 109.375 MHz input (7 cycles in 16 samples, close to the 111.3 MHz of
+the specification, where 128 samples would be needed). The trim word steps through the eight codes and then
+holds the well at vdd, 16 samples a code after 8 cycles of settling. SFDR is the fundamental against the
+largest other bin of the 16 samples (bluewell/spur_figures.py). The image falls in bin 1, HD2 in bin 2 and
+HD3 in bin 5.
 
-## Bow in ohm
+The trim code of each process is the highest code whose worst SFDR over the runs of that process is within
+{RESOLUTION_DB} dB of the best, among the codes whose worst forward bias stays within {FORWARD_LIMIT_V} V. A higher code
+sets a higher well and leaves more margin against forward bias, so ties go to it. The well moves by at most
+{drift:.1f} mV within a record of 16 samples, which sets the resolution together with the short record.
+The forward bias is the largest voltage of the inputs and sample plates over the well while the code is held,
+mostly the plate driven to 0.8 V by the stand-in SAR and kicked at the bottom phase's rise.
 
-{header}
-{rule}
-{chr(10).join(rows)}
+Every figure comes from the schematic. The tt, ss and ff runs are `signoff sim` of sampler_spur at the
+corners tt, ss_cold and ff_hot, moved to 0 and 100 C and to 1.08 and 1.32 V, and the run folder names give
+corner, temperature and supply. The sf and fs runs are plain ngspice at {temp} C and {vdd} V with typical
+resistors and capacitors. The last column holds well_enable low, so that the well is pulled to vdd.
+
+## SFDR in dB
+
+{table(runs, "sfdr", lambda value: f"{value:.1f}")}
+
+## Bin of the largest spur
+
+{table(runs, "bin", str)}
 
 ## Well voltage in V
 
-{header}
-{rule}
-{chr(10).join(wells)}
+{table(runs, "well", lambda value: f"{value:.3f}")}
+
+## Forward bias in V
+
+{table(runs, "forward", lambda value: f"{value:.3f}")}
 
 ## Chosen codes
 
-| Process | Code | Worst bow (ohm) | Worst forward bias (V) |
-|---|---|---|---|
+| Process | Code | Worst SFDR (dB) | Worst SFDR, well at vdd (dB) | Worst forward bias (V) |
+|---|---|---|---|---|
 {choices}
 """
+    if quick:
+        text += ("\nThis is a quick search: each sign-off corner ran at its own temperature and supply only, "
+                 "so one code per process is not shown to hold over supply and temperature.\n")
     if missing:
         text += f"\nThe processes {', '.join(missing)} were not run and take the tt code.\n"
     (ROOT / "doc").mkdir(exist_ok=True)
@@ -247,12 +260,14 @@ The sf and fs runs are plain ngspice at {temp} C and {vdd} V with typical resist
 
 def main():
     simulate = "--from-logs" not in sys.argv[1:]
-    runs = run_signoff(simulate)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs += list(pool.map(lambda process: run_plain(process, simulate), PLAIN_PROCESSES))
+    quick = "--quick" in sys.argv[1:]
+    runs = run_signoff(simulate, quick)
+    if not quick:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            runs += list(pool.map(lambda process: run_plain(process, simulate), PLAIN_PROCESSES))
     chosen = choose(runs)
     write_table(chosen)
-    write_record(runs, chosen)
+    write_record(runs, chosen, quick)
     for process, code in chosen.items():
         print(f"{process}: code {code}")
 
