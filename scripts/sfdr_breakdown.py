@@ -15,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from bluewell.junctions import forward_bias  # noqa: E402
 from bluewell.record import Record, RecordError  # noqa: E402
 from bluewell.sampling import bottom_falls, held, supply_level  # noqa: E402
 from bluewell.spectrum import power_spectrum, sfdr_db, spur_bin  # noqa: E402
@@ -329,6 +330,9 @@ def analyse(folder, cycles):
                         ("cboot_p", record.at("boot_top_p", before) - record.at("boot_bottom_p", before)),
                         ("vcm", record.at("vcm", before)), ("well", record.at("well", before))):
         result[f"alternating_{name}_mv"] = 1e3 * abs(float(np.mean(value * alternate)))
+
+    result["forward_bias_v"], groups = forward_bias(record)
+    result.update({f"forward_bias_{group}_v": value for group, value in groups.items()})
 
     well = record.at("well", falls)
     result["well_mean_v"] = float(np.mean(well))
