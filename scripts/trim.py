@@ -20,7 +20,7 @@ TEMPERATURES = (0, 100)
 SUPPLIES = (1.08, 1.32)
 PLAIN_PROCESSES = ("sf", "fs")
 PLAIN_CONDITION = (27, 1.2)
-RESOLUTION_DB = 2.0
+RESOLUTION_DB = 3.0
 FORWARD_LIMIT_V = 0.25
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|inf)\s*$")
 
@@ -217,8 +217,10 @@ HD3 in bin 5.
 
 The trim code of each process is the highest code whose worst SFDR over the runs of that process is within
 {RESOLUTION_DB} dB of the best, among the codes whose worst forward bias stays within {FORWARD_LIMIT_V} V. A higher code
-sets a higher well and leaves more margin against forward bias, so ties go to it. The well moves by at most
-{drift:.1f} mV within a record of 16 samples, which sets the resolution together with the short record.
+sets a higher well and leaves more margin against forward bias, so ties go to it. A record of 16 samples
+resolves SFDR to about {RESOLUTION_DB} dB. In the 128-sample sfdr bench code 7 and the well at vdd differ by 1.1 dB at tt,
+while here the codes of one run spread by several dB without a trend, so smaller differences are not read as
+a preference. The well moves by at most {drift:.1f} mV within a record.
 The forward bias is the largest voltage of the inputs and sample plates over the well while the code is held,
 mostly the plate driven to 0.8 V by the stand-in SAR and kicked at the bottom phase's rise.
 
