@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist rtl layout test signoff check channel plots trim clock-load crossings clean
+.PHONY: all setup netlist rtl layout test signoff check channel plots trim clock-load crossings sfdr-floor clean
 
 all: netlist rtl layout
 
@@ -85,6 +85,10 @@ clock-load: all
 # CROSSINGS OF THE CORNERS, OUTSIDE CI
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# NUMERICAL FLOOR OF THE SFDR BENCH, OUTSIDE CI
+sfdr-floor: netlist
+	$(PYTHON) scripts/sfdr_breakdown.py --floor
 
 clean:
 	rm -rf $(BUILD)

@@ -165,3 +165,12 @@ inverter moves it further with temperature and MOS, so no variant tried held the
 the sign-off corners and the crossings (best spread 1.93 against 1.88 allowed). The lead needs a
 generator whose passive and MOS parts cancel, which is more than a small change, so the cases stand
 as a project row and in the pending list.
+
+## sfdr bench: held sample read after the stand-in SAR had started
+With the sequencer's clock load on clk_gated, the bottom phase falls 1.6 ns after the clock's
+falling edge at ss_cold, so the post read the held sample 2.0 ns after that edge, 45 ps after
+the stand-in SAR began to drive the plates at 1.95 ns. The SAR's alternating 0.4 V and 0.8 V
+levels leaked into the held samples through the half-on switches, and the sfdr bench read
+66.8 dB at ss_cold (bin 43). Read 0.3 ns after the bottom fall, with the sampling switch
+already off, the same record gives 72.5 dB. The stand-in now starts 2.1 ns after the clock's
+falling edge, which still ends 60 ps before the bottom phase rises at ff_hot.
