@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist rtl layout test signoff check channel plots trim clock-load crossings sfdr-floor clean
+.PHONY: all setup netlist rtl layout test signoff check channel plots trim trim-floor clock-load crossings sfdr-floor clean
 
 all: netlist rtl layout
 
@@ -45,10 +45,11 @@ $(BUILD)/layout/core.gds: layout/core.py $(BUILD)/xschem/core.spice
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run at once, the drawn core's on CORE_JOBS of the cores. The logs are
-# printed once both runs have ended, and a failed run then fails the target.
+# Both configurations run at once. The models configuration takes every core, because the drawn
+# core's two bandwidth runs end in its first quarter and would leave their cores idle after that.
+# The logs are printed once both runs have ended, and a failed run then fails the target.
 CORE_JOBS ?= 2
-MODEL_JOBS := $(shell echo $$(( $(JOBS) > $(CORE_JOBS) + 1 ? $(JOBS) - $(CORE_JOBS) : 1 )))
+MODEL_JOBS ?= $(JOBS)
 
 signoff: all
 	@mkdir -p $(BUILD)/logs
@@ -77,6 +78,11 @@ plots:
 # TRIM TABLE
 trim: netlist
 	$(PYTHON) scripts/trim.py
+
+# NUMERICAL FLOOR OF THE TRIM SEARCH, AFTER make trim
+trim-floor: netlist
+	$(PYTHON) scripts/trim.py --floor
+	$(PYTHON) scripts/trim.py --from-logs
 
 # DRIVEN BENCHES AGAINST THE CHANNEL BENCH, CLOCK TIMING
 clock-load: all

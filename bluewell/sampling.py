@@ -55,3 +55,29 @@ def phase_timing(record, supply, falls):
     if not delays:
         raise RecordError("no bottom fall to time")
     return float(np.mean(delays)), float(np.mean(lengths))
+
+
+def stand_in_margins(record, supply, falls):
+    """Least time from each held read to the stand-in SAR's drive, and from the drive's end to the next bottom rise.
+
+    The stand-in drives the plates while `sar` is high; a sample read after it starts, or a drive that
+    still runs when the bottom phase rises, would put the SAR's levels into the record.
+    """
+    half = supply / 2
+    drive_starts = record.crossings("sar", half, falling=False)
+    drive_ends = record.crossings("sar", half, falling=True)
+    bottom_rises = record.crossings("bottom", half, falling=False)
+    before_drive, after_drive = [], []
+    for fall in np.atleast_1d(falls):
+        start = drive_starts[drive_starts > fall]
+        if not start.size:
+            raise RecordError(f"no stand-in drive after the bottom fall at {fall:.4g} s")
+        end = drive_ends[drive_ends > start[0]]
+        rise = bottom_rises[bottom_rises > end[0]] if end.size else end
+        if not rise.size:
+            raise RecordError(f"no end of the stand-in drive or bottom rise after {start[0]:.4g} s")
+        before_drive.append(start[0] - (fall + HOLD_DELAY))
+        after_drive.append(rise[0] - end[0])
+    if not before_drive:
+        raise RecordError("no bottom fall to time")
+    return float(min(before_drive)), float(min(after_drive))

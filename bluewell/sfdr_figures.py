@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from bluewell import post
-from bluewell.sampling import bottom_falls, held, need, phase_timing, supply_level
+from bluewell.sampling import bottom_falls, held, need, phase_timing, stand_in_margins, supply_level
 from bluewell.spectrum import sfdr_db, spur_bin
 
 RECORD = 128
@@ -28,12 +28,15 @@ def figures(record, timeline):
     falls = record_falls(record, timeline)
     samples = held(record, falls)
     clock_to_bottom, track = phase_timing(record, supply_level(record), falls)
+    before_drive, after_drive = stand_in_margins(record, supply_level(record), falls)
     return {
         "sfdr_db": sfdr_db(samples, TONE_BIN),
         "sfdr_spur_bin": spur_bin(samples, TONE_BIN),
         "held_swing_v": float(np.ptp(samples)),
         "clock_to_bottom_ps": 1e12 * clock_to_bottom,
         "track_ns": 1e9 * track,
+        "read_to_drive_ps": 1e12 * before_drive,
+        "drive_to_bottom_rise_ps": 1e12 * after_drive,
     }
 
 

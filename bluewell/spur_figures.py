@@ -1,4 +1,4 @@
-"""SFDR of each well code's 16 held samples in the sampler_spur bench, with the image and HD3."""
+"""SFDR of each well code's 16 held samples in the sampler_spur bench, with the image, HD3 and the largest harmonic."""
 
 import sys
 
@@ -12,6 +12,9 @@ SAMPLES = 16
 TONE_BIN = 7
 IMAGE_BIN = 1  # the input mirrored about half the clock rate
 HD3_BIN = 5
+# HD2 to HD6 alias to bins 2, 5, 4, 3 and 6. Bins 1 and 8 hold the image and an alternating offset,
+# which come from the plate level the SAR leaves behind and which the well does not reach.
+HARMONIC_BINS = (2, 3, 4, 5, 6)
 CODES = range(9)  # in window order; 8 is the well held at vdd
 
 
@@ -37,6 +40,7 @@ def figures(record, timeline):
         result[f"spur_bin_c{code}"] = spur_bin(samples, TONE_BIN)
         result[f"image_dbc_c{code}"] = relative_db(power, IMAGE_BIN)
         result[f"hd3_dbc_c{code}"] = relative_db(power, HD3_BIN)
+        result[f"harmonic_dbc_c{code}"] = max(relative_db(power, spur) for spur in HARMONIC_BINS)
     return result
 
 

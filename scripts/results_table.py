@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+STRETCH = re.compile(r"stretch row (\S+), (.+?): ")
 START, END = "<!-- results: scripts/results_table.py -->", "<!-- end of results -->"
 
 
@@ -39,6 +40,7 @@ def table(run, label):
     status = {}
     for item in report["checks"]["spec"]["items"]:
         status[item["name"]] = item["status"]
+    stretch = dict(STRETCH.match(note).groups() for note in report["checks"]["spec"]["notes"] if STRETCH.match(note))
     lines = [f"Figures from {label}. Each corner shows the worst value over its conditions and samples.", "",
              "| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Result | From |", "|---|---|---|---|---|---|---|---|---|"]
     for row in rows():
@@ -56,14 +58,7 @@ def table(run, label):
             cells.append(f"{worst:.4g}")
         result = {"pass": "met", "fail": "not met"}.get(status.get(name), "")
         if row.get("stretch"):
-            numbers = [value for entries in found.values() for value, _ in entries]
-            if not numbers:
-                result = "not measured"
-            elif "min" in row:
-                result = "met" if min(numbers) >= row["min"] else "not met"
-            else:
-                result = "printed"
-            result += " (stretch)"
+            result = f"{stretch.get(name, 'no verdict in the report')} (stretch)"
         elif not found:
             result = "not measured"
         lines.append(f"| {name} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {result} | {', '.join(sorted(sources)) or 'not run'} |")

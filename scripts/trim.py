@@ -19,9 +19,11 @@ SIGNOFF_CORNERS = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot"}
 TEMPERATURES = (0, 100)
 SUPPLIES = (1.08, 1.32)
 PLAIN_PROCESSES = ("sf", "fs")
-PLAIN_CONDITION = (27, 1.2)
 RESOLUTION_DB = 3.0
 FORWARD_LIMIT_V = 0.25
+FLOOR_RUN = "ss_cold_temp_0.0_vdd_1.08"
+FLOOR_EDITS = (("reltol=1e-4", "reltol=5e-5"),
+               ("tran 10p $&t_end 0 25p", "tran 10p $&t_end 0 12.5p"))
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|inf)\s*$")
 
 CONFIG = """include = "signoff/bluewell_sampler.limits.toml"
@@ -51,11 +53,18 @@ def figures(text):
     return found
 
 
+def minutes(folder):
+    """Wall time of a run from its deck to its last file, close to its CPU time with one run a core."""
+    stamps = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
+    return (max(stamps) - (folder / "run.sp").stat().st_mtime) / 60
+
+
 def per_code(found, where):
     result = {}
     for code in list(CODES) + [WELL_AT_VDD]:
         try:
             result[code] = {"sfdr": found[f"sfdr_c{code}"], "bin": int(found[f"spur_bin_c{code}"]),
+                            "harmonic": found[f"harmonic_dbc_c{code}"], "image": found[f"image_dbc_c{code}"],
                             "well": found[f"well_c{code}"], "forward": found[f"forward_plate_well_c{code}"],
                             "drift": found[f"well_drift_mv_c{code}"]}
         except KeyError:
@@ -74,7 +83,7 @@ def run_signoff(simulate, quick=False):
         corners = ",".join(SIGNOFF_CORNERS.values())
         temps = ",".join(str(t) for t in TEMPERATURES)
         supplies = ",".join(str(v) for v in SUPPLIES)
-        command = ["signoff", "sim", str(config.relative_to(ROOT)), "sampler_spur", "-j", "3", "--corner", corners,
+        command = ["signoff", "sim", str(config.relative_to(ROOT)), "sampler_spur", "-j", "4", "--corner", corners,
                    "--out", str(out.relative_to(ROOT))]
         if not quick:
             command[-2:-2] = ["--at", f"temp={temps}", "--at", f"vdd={supplies}"]
@@ -92,7 +101,7 @@ def run_signoff(simulate, quick=False):
         process = next((p for p, c in SIGNOFF_CORNERS.items() if folder.name.startswith(c)), None)
         if process is None:
             sys.exit(f"trim: unexpected run folder {folder.name}")
-        runs.append((process, folder.name, per_code(figures(text), folder.name)))
+        runs.append((process, folder.name, per_code(figures(text), folder.name) | {"minutes": minutes(folder)}))
     return runs
 
 
@@ -124,27 +133,50 @@ def plain_deck(process, temp, vdd):
     return folder
 
 
-def run_plain(process, simulate=True):
-    temp, vdd = PLAIN_CONDITION
+def simulate_and_read(folder):
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^Error", done.stdout + done.stderr):
+        sys.exit(f"trim: ngspice failed in {folder}")
+    post = subprocess.run([sys.executable, "-m", "bluewell.spur_figures", str(folder)], cwd=ROOT,
+                          capture_output=True, text=True)
+    (folder / "post.log").write_text(post.stdout + post.stderr)
+    if post.returncode != 0:
+        sys.exit(f"trim: no spurs from {folder}, see post.log")
+
+
+def run_plain(process, temp, vdd, simulate=True):
     folder = BUILD / "plain" / f"{process}_{temp}c_{vdd}v"
     if simulate:
         plain_deck(process, temp, vdd)
-        environment = dict(os.environ, PDK="ihp-sg13g2")
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                              env=environment)
-        (folder / "run.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0 or re.search(r"(?m)^Error", done.stdout + done.stderr):
-            sys.exit(f"trim: ngspice failed in {folder}")
-        post = subprocess.run([sys.executable, "-m", "bluewell.spur_figures", str(folder)], cwd=ROOT,
-                              capture_output=True, text=True)
-        (folder / "post.log").write_text(post.stdout + post.stderr)
-        if post.returncode != 0:
-            sys.exit(f"trim: no spurs from {folder}, see post.log")
+        simulate_and_read(folder)
     logs = [folder / "run.log", folder / "post.log"]
     if not all(log.exists() for log in logs):
         sys.exit(f"trim: no run in {folder}")
     text = "".join(log.read_text() for log in logs)
-    return process, f"{process} {temp} C {vdd} V", per_code(figures(text), folder.name)
+    return process, f"{process}_temp_{temp}_vdd_{vdd}", per_code(figures(text), folder.name) | {"minutes": minutes(folder)}
+
+
+# NUMERICAL FLOOR
+
+def run_floor():
+    """The slow corner's cold, low-supply run again with reltol and the maximum step halved."""
+    source = BUILD / "signoff" / "spec" / "sampler_spur" / FLOOR_RUN
+    folder = BUILD / "floor"
+    if not (source / "run.sp").exists():
+        sys.exit(f"trim: no run in {source}; run make trim first")
+    deck = (source / "run.sp").read_text()
+    for old, new in FLOOR_EDITS:
+        if old not in deck:
+            sys.exit(f"trim: '{old}' is not in {source / 'run.sp'}")
+        deck = deck.replace(old, new)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text((source / "cells.spice").read_text())
+    (folder / "run.sp").write_text(deck.replace(str(source), str(folder)))
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    (folder / ".spiceinit").write_text((pdk / "libs.tech" / "ngspice" / ".spiceinit").read_text())
+    simulate_and_read(folder)
 
 
 # CHOICE
@@ -155,7 +187,7 @@ def worst(runs, process, code, key):
 
 
 def choose(runs):
-    """Highest code whose worst SFDR is within the resolution of the best, among codes clear of forward bias.
+    """Highest code whose worst harmonic is within the resolution of the best, among codes clear of forward bias.
 
     A higher code sets a higher well, which leaves more margin against forward bias of the
     PMOS switch junctions, so ties within the resolution go to it.
@@ -167,8 +199,8 @@ def choose(runs):
         allowed = [code for code in CODES if worst(runs, process, code, "forward") <= FORWARD_LIMIT_V]
         if not allowed:
             sys.exit(f"trim: every code of {process} forward-biases a switch junction by more than {FORWARD_LIMIT_V} V")
-        best = max(worst(runs, process, code, "sfdr") for code in allowed)
-        chosen[process] = max(code for code in allowed if worst(runs, process, code, "sfdr") >= best - RESOLUTION_DB)
+        best = min(worst(runs, process, code, "harmonic") for code in allowed)
+        chosen[process] = max(code for code in allowed if worst(runs, process, code, "harmonic") <= best + RESOLUTION_DB)
     return chosen
 
 
@@ -191,51 +223,94 @@ def table(runs, key, form):
     return "\n".join([header, rule] + rows)
 
 
+def floor_section():
+    """The floor run against the same run at standard tolerances, or a line saying it was not run."""
+    folder, source = BUILD / "floor", BUILD / "signoff" / "spec" / "sampler_spur" / FLOOR_RUN
+    logs = [folder / "run.log", folder / "post.log"]
+    if not all(log.exists() for log in logs):
+        return "The numerical floor was not run (`make trim-floor`).", None
+    halved = per_code(figures("".join(log.read_text() for log in logs)), folder.name)
+    standard = per_code(figures("".join((source / name).read_text() for name in ("run.log", "post.log"))), FLOOR_RUN)
+    codes = list(CODES) + [WELL_AT_VDD]
+    moves = [abs(halved[c]["harmonic"] - standard[c]["harmonic"]) for c in codes]
+    rows = [f"| {'well at vdd' if c == WELL_AT_VDD else c} | {standard[c]['harmonic']:.1f} | {halved[c]['harmonic']:.1f} "
+            f"| {standard[c]['sfdr']:.1f} | {halved[c]['sfdr']:.1f} |" for c in codes]
+    text = "\n".join([
+        f"The run {FLOOR_RUN} was repeated with reltol 5e-5 in place of 1e-4 and a maximum step of 12.5 ps in place of",
+        f"25 ps ({minutes(folder):.0f} CPU minutes). The harmonic of a code moves by up to {max(moves):.1f} dB.",
+        "",
+        "| Code | Harmonic (dBc) | Harmonic, halved (dBc) | SFDR (dB) | SFDR, halved (dB) |",
+        "|---|---|---|---|---|", *rows])
+    return text, max(moves)
+
+
 def write_record(runs, chosen, quick=False):
+    codes = list(CODES) + [WELL_AT_VDD]
     choices = "\n".join(
-        f"| {p} | {chosen[p]} | {worst(runs, p, chosen[p], 'sfdr'):.1f} | {worst(runs, p, WELL_AT_VDD, 'sfdr'):.1f} "
-        f"| {worst(runs, p, chosen[p], 'forward'):.3f} |" for p in chosen)
-    drift = max(abs(result[c]["drift"]) for _, _, result in runs for c in list(CODES) + [WELL_AT_VDD])
+        f"| {p} | {chosen[p]} | {worst(runs, p, chosen[p], 'harmonic'):.1f} | {worst(runs, p, WELL_AT_VDD, 'harmonic'):.1f} "
+        f"| {worst(runs, p, chosen[p], 'sfdr'):.1f} | {worst(runs, p, chosen[p], 'forward'):.3f} |" for p in chosen)
+    drift = max(abs(result[c]["drift"]) for _, _, result in runs for c in codes)
+    forward = max((result[c]["forward"], c, where) for _, where, result in runs for c in CODES)
+    lowest = min((result[c]["well"], c, where) for _, where, result in runs for c in CODES)
+    spread = max(max(result[c]["harmonic"] for c in CODES) - min(result[c]["harmonic"] for c in CODES) for _, _, result in runs)
+    floor, moved = floor_section()
+    cpu = "\n".join(f"| {where} | {result['minutes']:.0f} |" for _, where, result in runs)
     missing = [p for p in PROCESS_IDS if p not in chosen]
-    temp, vdd = PLAIN_CONDITION
+    resolved = ("" if moved is None else
+                f"The floor run below moves a code's harmonic by {moved:.1f} dB, "
+                + ("within the resolution." if moved <= RESOLUTION_DB else
+                   "more than the resolution, so the search does not resolve the codes at that corner."))
     text = f"""# Well trim record
 
-Written by scripts/trim.py (`make trim`) together with benches/trim_codes.sp.
+Written by scripts/trim.py (`make trim`, then `make trim-floor`) together with benches/trim_codes.sp.
 
-The SFDR of the channel at 111.3 MHz is set by dynamic errors of the awake sampler, not by the DC bow of the
-switch pair's R(v) (doc/sfdr_breakdown.md). The largest spurs are the image of the input about half the clock
-rate, from the switch resistance moving with the plate level that the SAR left behind, and the third harmonic of
-the tracking error, and the well acts on both only through the PMOS switch's share of the pair's conductance.
-The trim criterion is therefore the SFDR of the held samples of the awake sampler itself, at each code.
+The SFDR of the channel at 111.3 MHz is set by the image of the input about half the clock rate, which comes from
+the bootstrap's gate drive alternating with the plate level that the SAR leaves behind, and then by the third
+harmonic of the tracking error (doc/sfdr_breakdown.md). The well acts on the harmonics through the PMOS switch's
+share of the pair's conductance and through its junctions, and does not reach the image. The trim criterion is
+therefore the largest harmonic of the held samples of the awake sampler at each code, with the image left out.
 
 The sampler_spur bench (benches/sampler_spur.sp) runs the channel's analog part with the stand-in SAR and the
 sequencer's clock load, with a full-scale 109.375 MHz input (7 cycles in 16 samples, close to the 111.3 MHz of
 the specification, where 128 samples would be needed). The trim word steps through the eight codes and then
-holds the well at vdd, 16 samples a code after 8 cycles of settling. SFDR is the fundamental against the
-largest other bin of the 16 samples (bluewell/spur_figures.py). The image falls in bin 1, HD2 in bin 2 and
-HD3 in bin 5.
+holds the well at vdd, 16 samples a code after 16 cycles of settling (bluewell/spur_figures.py). In 16 samples
+HD2 to HD6 fall in bins 2, 5, 4, 3 and 6, the image in bin 1 and an alternating offset in bin 8. The harmonic is
+the largest of bins 2 to 6 against the fundamental. SFDR takes every bin.
 
-The trim code of each process is the highest code whose worst SFDR over the runs of that process is within
-{RESOLUTION_DB} dB of the best, among the codes whose worst forward bias stays within {FORWARD_LIMIT_V} V. A higher code
-sets a higher well and leaves more margin against forward bias, so ties go to it. A record of 16 samples
-resolves SFDR to about {RESOLUTION_DB} dB. In the 128-sample sfdr bench code 7 and the well at vdd differ by 1.1 dB at tt,
-while here the codes of one run spread by several dB without a trend, so smaller differences are not read as
-a preference. The well moves by at most {drift:.1f} mV within a record.
-The forward bias is the largest voltage of the inputs and sample plates over the well while the code is held,
-mostly the plate driven to 0.8 V by the stand-in SAR and kicked at the bottom phase's rise.
+The trim code of each process is the highest code whose worst harmonic over the runs of that process is within
+{RESOLUTION_DB} dB of the best code's, among the codes whose worst forward bias stays within {FORWARD_LIMIT_V} V. A higher code
+sets a higher well and leaves more margin against forward bias, so ties go to it. {resolved}
+Over the eight codes the harmonic of one run spreads by at most {spread:.1f} dB.
+
+The well moves by at most {drift:.2f} mV within a record. The forward bias is the largest voltage of the inputs and
+sample plates over the well while the code is held, mostly the plate driven to 0.8 V by the stand-in SAR and
+kicked at the bottom phase's rise. Over every code and run it reaches {forward[0]:.3f} V (code {forward[1]}, {forward[2]})
+against the specification's 0.3 V, and the lowest well is {lowest[0]:.3f} V (code {lowest[1]}, {lowest[2]}) against its
+0.5 V floor.
 
 Every figure comes from the schematic. The tt, ss and ff runs are `signoff sim` of sampler_spur at the
 corners tt, ss_cold and ff_hot, moved to 0 and 100 C and to 1.08 and 1.32 V, and the run folder names give
-corner, temperature and supply. The sf and fs runs are plain ngspice at {temp} C and {vdd} V with typical
-resistors and capacitors. The last column holds well_enable low, so that the well is pulled to vdd.
+corner, temperature and supply. The sf and fs runs are plain ngspice at the same temperatures and supplies
+with typical resistors and capacitors. The last
+column holds well_enable low, so that the well is pulled to vdd.
+
+## Chosen codes
+
+| Process | Code | Worst harmonic (dBc) | Worst harmonic, well at vdd (dBc) | Worst SFDR (dB) | Worst forward bias (V) |
+|---|---|---|---|---|---|
+{choices}
+
+## Largest harmonic in dBc
+
+{table(runs, "harmonic", lambda value: f"{value:.1f}")}
 
 ## SFDR in dB
 
 {table(runs, "sfdr", lambda value: f"{value:.1f}")}
 
-## Bin of the largest spur
+## Image in dBc
 
-{table(runs, "bin", str)}
+{table(runs, "image", lambda value: f"{value:.1f}")}
 
 ## Well voltage in V
 
@@ -245,11 +320,18 @@ resistors and capacitors. The last column holds well_enable low, so that the wel
 
 {table(runs, "forward", lambda value: f"{value:.3f}")}
 
-## Chosen codes
+## Numerical floor
 
-| Process | Code | Worst SFDR (dB) | Worst SFDR, well at vdd (dB) | Worst forward bias (V) |
-|---|---|---|---|---|
-{choices}
+{floor}
+
+## Run time
+
+Each run is one ngspice process on one thread. Times are wall times from the deck to its last file, with at most
+one run a core.
+
+| Run | Minutes |
+|---|---|
+{cpu}
 """
     if quick:
         text += ("\nThis is a quick search: each sign-off corner ran at its own temperature and supply only, "
@@ -263,10 +345,14 @@ resistors and capacitors. The last column holds well_enable low, so that the wel
 def main():
     simulate = "--from-logs" not in sys.argv[1:]
     quick = "--quick" in sys.argv[1:]
-    runs = run_signoff(simulate, quick)
-    if not quick:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            runs += list(pool.map(lambda process: run_plain(process, simulate), PLAIN_PROCESSES))
+    if "--floor" in sys.argv[1:]:
+        return run_floor()
+    plain = [] if quick else [(process, temp, vdd) for process in PLAIN_PROCESSES for temp in TEMPERATURES for vdd in SUPPLIES]
+    plain_only = "--plain-only" in sys.argv[1:]
+    with ThreadPoolExecutor(max_workers=8 if plain_only else 4) as pool:
+        pending = [pool.submit(run_plain, *point, simulate) for point in plain]
+        runs = run_signoff(simulate and not plain_only, quick)
+        runs += [future.result() for future in pending]
     chosen = choose(runs)
     write_table(chosen)
     write_record(runs, chosen, quick)

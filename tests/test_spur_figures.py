@@ -24,8 +24,8 @@ def sampler(spurs=None, windows=9, settling_error=0.0):
         index = round(time[start] / PERIOD - 0.5)
         window, cycle = divmod(index - round(TIMELINE["t_first"] / PERIOD), TIMELINE["window"])
         value = 0.4 * np.sin(2 * np.pi * 7 / 16 * index + 0.3)
-        if window in spurs:
-            spur, level = spurs[window]
+        planted = spurs.get(window, [])
+        for spur, level in [planted] if isinstance(planted, tuple) else planted:
             value += 0.4 * 10 ** (level / 20) * np.cos(2 * np.pi * spur / 16 * index + 1.1)
         if cycle < TIMELINE["settle"]:
             value += settling_error
@@ -46,6 +46,21 @@ def test_planted_spurs_by_code():
     assert result["image_dbc_c7"] == pytest.approx(-80, abs=0.05)
     assert result["sfdr_c8"] == pytest.approx(60, abs=0.05)
     assert result["sfdr_c3"] > 200
+
+
+@pytest.mark.parametrize("spur, harmonic", [(5, -70), (3, -70), (1, None), (8, None)])
+def test_harmonic_leaves_out_image_and_alternation(spur, harmonic):
+    result = spur_figures.figures(sampler({4: (spur, -70)}), TIMELINE)
+    if harmonic is None:
+        assert result["harmonic_dbc_c4"] < -200
+    else:
+        assert result["harmonic_dbc_c4"] == pytest.approx(harmonic, abs=0.05)
+
+
+@pytest.mark.parametrize("planted", [[(2, -70), (6, -80)], [(2, -80), (6, -70)]])
+def test_harmonic_takes_the_larger_of_two(planted):
+    result = spur_figures.figures(sampler({2: planted}), TIMELINE)
+    assert result["harmonic_dbc_c2"] == pytest.approx(-70, abs=0.05)
 
 
 @pytest.mark.parametrize("spurs", [{1: (3, -65), 2: (3, -75)}, {1: (3, -75), 2: (3, -65)}])
