@@ -257,6 +257,24 @@ changed plan (C5 to C7).
      - Fix
      - Covered by
      - Exists
+   * - C1
+     - The trim chose its code from the DC bow of the pair's R(v), which moved by at most
+       0.11 ohm over the codes, so it took code 7 at every process and well_gain read
+       -1.3 dB. SFDR at tt was 103.7 dB at 3 cycles in 128 against 76.6 dB at 57 cycles,
+       so the distortion is dynamic and the bow cannot choose a code.
+     - technique inert
+     - Named short runs at tt and ss_cold found that SFDR at 111.3 MHz is set by the image
+       about half the clock rate, from the bootstrap's gate drive alternating with the
+       plate level that the SAR leaves, and that the well moves SFDR by less than 2 dB. The
+       trim now ranks codes on the largest harmonic of the awake sampler's held samples,
+       with the image left out (T1 to T8 below). Two attempts with a wider PMOS (16 and
+       32 um) gained 1.6 and 2.1 dB at tt and lost 3.2 and 7.7 dB of SFDR, so the pair
+       stays and the stretch row is printed as not met. The image itself needs a bootstrap
+       whose charge loss at track start does not depend on the plate's previous level,
+       which is not built.
+     - doc/sfdr_breakdown.md, doc/trim_record.md (``make trim``, ``make trim-floor``),
+       doc/well_trim_attempts.md, well_gain bench.
+     - yes
    * - C2
      - 570 of the channel's 772 MOS are the sequencer's standard cells, and CI took 46 to
        54 minutes on 8 cores.
@@ -313,4 +331,89 @@ changed plan (C5 to C7).
      - The channel bench alone runs at reltol 1e-3 on a timeline shortened by 29 cycles, and
        both sign-off configurations run at once.
      - the timed CI run in the README (Run time).
+     - yes
+
+Review of the changed trim plan
+-------------------------------
+
+The plan that replaced the bow criterion (C1) was reviewed by a reviewer given only the
+specification and the changed plan, who worked its cases by hand and reported the faults
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 20 5
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - T1
+     - In 16 samples the image falls in bin 1 and is the largest spur, so a criterion on
+       SFDR ranks codes on a spur that the well does not reach, and every code ties.
+     - figure weaker than claimed
+     - Codes are ranked on the largest of bins 2 to 6 (HD2 to HD6), leaving out the image
+       and the alternating offset in bin 8. The record states how far the codes of one run
+       spread.
+     - tests/test_spur_figures.py, tests/test_trim_choice.py, doc/trim_record.md.
+     - yes
+   * - T2
+     - The spurs compared are tens of microvolts, near what reltol 1e-4 allows, and halving
+       the tolerances moved the 128-sample SFDR by 2.1 dB at ss_cold.
+     - figure wrong
+     - ``make trim-floor`` repeats the ss_cold run at 0 C and 1.08 V with reltol and the
+       maximum step halved. The harmonic of a code moved by up to 8.7 dB, so the search
+       widens its resolution to that move and takes the highest code within it. A record of
+       64 samples a code at tighter tolerances was not run, because it costs about four
+       times the 50 minutes of the present search.
+     - doc/trim_record.md (Numerical floor).
+     - yes
+   * - T3
+     - sf and fs ran only at 27 C and 1.2 V, so one code per process was not shown to hold
+       at the supply and temperature ends.
+     - figure weaker than claimed
+     - sf and fs run at 0 and 100 C and at 1.08 and 1.32 V, as tt, ss and ff do.
+     - doc/trim_record.md.
+     - yes
+   * - T4
+     - Code 0 lies about 20 mV above the 0.5 V floor, and a lower well with a 0.8 V plate
+       would forward-bias the PMOS junctions by more than 0.3 V.
+     - requirement at risk
+     - The well_floor row holds code 0 to 0.5 V at every corner and both supply ends, and
+       the record gives the largest forward bias and the lowest well over every code and
+       run.
+     - well_floor row, doc/trim_record.md.
+     - yes
+   * - T5
+     - The stand-in SAR starts 0.10 ns after the held read at ss_cold and ends 0.06 ns
+       before the bottom phase rises at ff_hot, and nothing measures either gap.
+     - figure at risk
+     - The sfdr bench prints both gaps (read_to_drive_ps, drive_to_bottom_rise_ps) and the
+       project rows stand_in_read_margin and stand_in_release_margin hold each to at least
+       50 ps at every corner.
+     - sfdr bench, both project rows.
+     - yes
+   * - T6
+     - The alternation of 2.74 mV was not stated as peak to peak or amplitude, which makes
+       the image estimate 6 dB apart.
+     - record
+     - It is the amplitude: the mean of (gate - input) times (-1)^k, as the breakdown
+       states under Alternating gate drive. A rerun with the plates returned to a fixed
+       level (sar_fixed) removes the image at tt (-97.1 dBc).
+     - doc/sfdr_breakdown.md.
+     - yes
+   * - T7
+     - The best gain of the attempts came from a pair that does not land, at 71.0 dB.
+     - record
+     - The stretch row prints the landed pair's figure from the extracted core (well_gain),
+       and the attempts are listed apart with their SFDR.
+     - well_gain bench, doc/well_trim_attempts.md.
+     - yes
+   * - T8
+     - The plan gave no CPU time for the trim runs and no bound on the well's drift.
+     - record
+     - The record lists each run's time and the largest drift within a record.
+     - doc/trim_record.md (Run time).
      - yes

@@ -186,7 +186,7 @@ def worst(runs, process, code, key):
     return min(values) if key == "sfdr" else max(values)
 
 
-def choose(runs):
+def choose(runs, resolution=RESOLUTION_DB):
     """Highest code whose worst harmonic is within the resolution of the best, among codes clear of forward bias.
 
     A higher code sets a higher well, which leaves more margin against forward bias of the
@@ -200,7 +200,7 @@ def choose(runs):
         if not allowed:
             sys.exit(f"trim: every code of {process} forward-biases a switch junction by more than {FORWARD_LIMIT_V} V")
         best = min(worst(runs, process, code, "harmonic") for code in allowed)
-        chosen[process] = max(code for code in allowed if worst(runs, process, code, "harmonic") <= best + RESOLUTION_DB)
+        chosen[process] = max(code for code in allowed if worst(runs, process, code, "harmonic") <= best + resolution)
     return chosen
 
 
@@ -244,6 +244,12 @@ def floor_section():
     return text, max(moves)
 
 
+def resolution():
+    """The record's resolution, widened to the numerical floor's move where that run exists."""
+    moved = floor_section()[1]
+    return RESOLUTION_DB if moved is None else max(RESOLUTION_DB, round(moved + 0.05, 1))
+
+
 def write_record(runs, chosen, quick=False):
     codes = list(CODES) + [WELL_AT_VDD]
     choices = "\n".join(
@@ -256,10 +262,11 @@ def write_record(runs, chosen, quick=False):
     floor, moved = floor_section()
     cpu = "\n".join(f"| {where} | {result['minutes']:.0f} |" for _, where, result in runs)
     missing = [p for p in PROCESS_IDS if p not in chosen]
-    resolved = ("" if moved is None else
-                f"The floor run below moves a code's harmonic by {moved:.1f} dB, "
-                + ("within the resolution." if moved <= RESOLUTION_DB else
-                   "more than the resolution, so the search does not resolve the codes at that corner."))
+    widened = resolution()
+    resolved = ("The numerical floor was not run, so the resolution stays at its floor of a 16-sample record."
+                if moved is None else
+                f"The floor run below moves a code's harmonic by up to {moved:.1f} dB, so differences below {widened:.1f} dB "
+                "are not read as a preference at any process.")
     text = f"""# Well trim record
 
 Written by scripts/trim.py (`make trim`, then `make trim-floor`) together with benches/trim_codes.sp.
@@ -278,8 +285,9 @@ HD2 to HD6 fall in bins 2, 5, 4, 3 and 6, the image in bin 1 and an alternating 
 the largest of bins 2 to 6 against the fundamental. SFDR takes every bin.
 
 The trim code of each process is the highest code whose worst harmonic over the runs of that process is within
-{RESOLUTION_DB} dB of the best code's, among the codes whose worst forward bias stays within {FORWARD_LIMIT_V} V. A higher code
-sets a higher well and leaves more margin against forward bias, so ties go to it. {resolved}
+the resolution of the best code's, among the codes whose worst forward bias stays within {FORWARD_LIMIT_V} V. A higher code
+sets a higher well and leaves more margin against forward bias, so ties go to it. The resolution is at least
+{RESOLUTION_DB} dB, because the codes of one run spread by several dB without a trend. {resolved}
 Over the eight codes the harmonic of one run spreads by at most {spread:.1f} dB.
 
 The well moves by at most {drift:.2f} mV within a record. The forward bias is the largest voltage of the inputs and
@@ -353,7 +361,7 @@ def main():
         pending = [pool.submit(run_plain, *point, simulate) for point in plain]
         runs = run_signoff(simulate and not plain_only, quick)
         runs += [future.result() for future in pending]
-    chosen = choose(runs)
+    chosen = choose(runs, resolution())
     write_table(chosen)
     write_record(runs, chosen, quick)
     for process, code in chosen.items():

@@ -50,3 +50,9 @@ def test_the_well_at_vdd_is_never_chosen():
 def test_missing_figure_fails():
     with pytest.raises(SystemExit):
         trim.per_code({"sfdr_c0": 70.0}, "tt run")
+
+
+def test_a_wider_resolution_merges_codes():
+    harmonic = [-90.0, -90.0, -98.0, -90.0, -90.0, -90.0, -90.0, -91.0, -90.0]
+    assert trim.choose([run("tt", harmonic)], 3.0) == {"tt": 2}
+    assert trim.choose([run("tt", harmonic)], 8.1) == {"tt": 7}

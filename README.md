@@ -93,8 +93,9 @@ sfdr and channel benches of the sign-off run named above (commit 36c4f7b), at tt
 the benches at the corners of the specification and judges every figure. Its last line is
 the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list in signoff/pending. The design also needs ngspice 45,
-xschem, Yosys with read_slang, Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under
-`$PDK_ROOT`.
+xschem, Yosys with read_slang, Icarus Verilog and Verilator, KLayout with its Python module
+(the layout script and signoff's DRC), Magic and Netgen (signoff's extraction and LVS),
+Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 Two commands do all set-up on a fresh machine:
 
@@ -171,28 +172,54 @@ Wake-up runs in four steps counted on the gated clock:
 | Well | 32 to 72 | the well buffer takes the well down with the plates on the input |
 | Ready | 72 | bottom_release and ready rise at a rising clock edge |
 
+## Layout
+
+layout/core.py (`make layout`, part of `make all`) draws the core in KLayout from the kit's
+PCells, one device at a time, and takes every size from the core's schematic netlist, so a
+resized switch pair is redrawn by running it again. The 16 + 16 unit cap_cmim array is placed
+as eight columns of four units, P and N interleaved (PNNPNPPN) so that the centroids of both
+sides sit on the array's centre, inside a ring of dummy units. The switch set of each side
+(sampling NMOS, PMOS and bottom-plate NMOS) is mirrored about the array's vertical axis, both
+PMOS switches share one n-well with its tap on the well net, substrate ties sit beside each
+NMOS, and every port is labelled on metal in the top cell. The core measures 86.6 by
+57.6 um. The GDS goes to build/layout/ and is not committed. The script also writes the picture
+below.
+
+![Core layout](doc/core_layout.png)
+
+signoff/bluewell_core.toml, of kind analog, judges the drawn core: DRC with the kit's KLayout
+decks, LVS with Netgen against the schematic, and extraction with Magic (wiring capacitance
+only). Its planted fault, tests/faults/pmos_outside_well.patch, draws the shared n-well around
+the tap alone, which leaves each PMOS in its own PCell's floating well, and must fail LVS.
+
 ## The well trim
 
-The trim word selects one of eight taps of the well buffer, 0.56 V to 0.90 V at tt. The
-code of each process comes from the smallest bow of the switch pair's R(v) at its real
-bootstrap gate level, from the core_rv bench over both temperature and supply ends
-(`make trim`, record in doc/trim_record.md). With the switch pair as sized (34 um NMOS,
-4 um PMOS) the bootstrapped NMOS dominates, every bow lies within 0.35 ohm of zero, and the
-well moves it by at most 0.11 ohm. The search therefore takes the highest code within its
-resolution, code 7 at every process, which also leaves the most margin against forward bias
-of the switch junctions. The stretch row for the trim's SFDR gain is not met for this
-reason.
+The trim word selects one of eight taps of the well buffer, 0.56 V to 0.90 V at tt. SFDR at
+111.3 MHz is set by the image of the input about half the clock rate, which comes from the
+bootstrap's gate drive alternating with the plate level that the SAR leaves behind, and the
+well moves SFDR by less than 2 dB (doc/sfdr_breakdown.md, schematic runs at tt and ss_cold).
+The trim search (`make trim`, then `make trim-floor`) therefore ranks the codes on the largest
+harmonic of the awake sampler's held samples, with the image left out, at tt, ss, ff, sf and
+fs, each at both temperature and supply ends. Halving the solver's tolerances moves a code's
+harmonic by up to 8.7 dB at ss_cold, more than the codes differ, so the search takes the
+highest code within that resolution, code 7 at every process, which also leaves the most
+margin against forward bias (doc/trim_record.md). With this switch pair (34 um NMOS, 4 um
+PMOS) the trim has no effect that the benches resolve. Two attempts with a wider PMOS gained
+at most 2.1 dB over the well at vdd and lost SFDR (doc/well_trim_attempts.md), so the stretch
+row well_bias_gain stays printed as not met. Its fix needs the bootstrap's charge loss at track
+start made independent of the plate's previous level first.
 
 ## Open items
 
 signoff/pending lists every row and part that is not met or not built, with its reason.
-In short: the Python model and its agreement row, the sequencer's OpenROAD flow and its
-route and slack rows, the core layout with its DRC, LVS and extracted re-simulation, the
-planted circuit fault that must move a model figure and the planted layout fault, and the
-datasheet. The bottom lead of clock_gen leaves its 80 to 150 ps window where gate and RC delays
-part (ss at 1.32 V, ff at 1.08 V, fs at 1.08 V and 100 C, MOS against passives), which the project
-row clock_bottom_lead_supply and the pending list carry. Until these are closed `signoff run` ends
-SIGNOFF OPEN at best, and nothing is signed off.
+In short: the Python model with its agreement row and the planted circuit fault that must move
+a model figure, the sequencer's OpenROAD flow with its route and slack rows, and the datasheet.
+The bottom lead of clock_gen leaves its 80 to 150 ps window where gate and RC delays part (ss at
+1.32 V, ff at 1.08 V, fs at 1.08 V and 100 C, MOS against passives), which the project row
+clock_bottom_lead_supply and the pending list carry. The analog configuration's bandwidth row is
+met with the core extracted, but signoff holds it open while the other leaf cells of its bench
+are not drawn. The stretch row well_bias_gain is printed as not met (see The well trim). Until
+these are closed `signoff run` ends SIGNOFF OPEN at best, and nothing is signed off.
 
 `make crossings` runs each block's shortest bench at those crossings of process, supply,
 temperature and passives, outside CI, and writes its record in doc/crossings.md (about 116
@@ -202,10 +229,12 @@ CPU-minutes, two runs at a time).
 
 | Document | Contents |
 |---|---|
-| doc/design_review.rst | review findings on the plan, their fixes and the runs that cover them |
+| doc/design_review.rst | review findings on the plan and its changes, their fixes and the runs that cover them |
 | doc/design_failures.md | design failures met so far, with cause and fix |
 | doc/crossings.md | the blocks' benches at the crossings of the sign-off corners, with every figure and run |
-| doc/trim_record.md | the trim search: bow and well level for every code and run, and the chosen codes |
+| doc/sfdr_breakdown.md | what sets SFDR at 111.3 MHz, from named short runs at tt and ss_cold |
+| doc/trim_record.md | the trim search: harmonic, SFDR, well level and forward bias for every code and run, and the chosen codes |
+| doc/well_trim_attempts.md | the attempts at a switch pair whose trimmed well meets the stretch row |
 
 ## Repository
 
@@ -214,9 +243,10 @@ CPU-minutes, two runs at a time).
 | xschem/ | leaf cells: clock_gen, bootstrap, core, well_bias, cm_buffer, bias_gen |
 | spice/ | the channel, hand-written SPICE |
 | rtl/ | the wake sequencer in SystemVerilog |
-| scripts/ | synthesis, the mapped netlist to SPICE, the trim search, the sequencer bench, the results table and plots |
+| layout/ | the core's layout script |
+| scripts/ | synthesis, the mapped netlist to SPICE, the trim search, crossings, the SFDR breakdown, the clock-load check, the sequencer bench, the results table and plots |
 | benches/ | ngspice decks, one bench a file, and the trim table |
-| bluewell/ | measurement code: records, FFT and SFDR, bandwidth, forward bias, bench figures |
-| tests/ | pytest tests of the measurement code and the sequencer |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, trim record, design failures |
+| bluewell/ | measurement code: records, FFT and SFDR, spurs, bandwidth, forward bias, bench figures |
+| tests/ | pytest tests of the measurement code, the trim choice and the sequencer, and the planted faults |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| doc/ | design review, breakdown, trim record and attempts, crossings, design failures, plots and the layout picture |
