@@ -382,10 +382,12 @@ below.
        would forward-bias the PMOS junctions by more than 0.3 V.
      - requirement at risk
      - The well_floor row holds code 0 to 0.5 V at every corner and both supply ends, and
-       the record gives the largest forward bias and the lowest well over every code and
-       run.
-     - well_floor row, doc/trim_record.md.
-     - yes
+       the record gives the forward bias and the well of every code and run. That record
+       shows the case: codes 0 to 4 pass 0.3 V, up to 0.529 V at code 0 (ff, 0 C, 1.32 V),
+       while the chosen code 7 stays at 0.218 V or below. Raising the lower taps is not
+       done, and the case stands in the pending list (trim_low_codes).
+     - well_floor row, doc/trim_record.md, pending row trim_low_codes.
+     - partly
    * - T5
      - The stand-in SAR starts 0.10 ns after the held read at ss_cold and ends 0.06 ns
        before the bottom phase rises at ff_hot, and nothing measures either gap.

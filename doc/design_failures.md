@@ -174,3 +174,12 @@ levels leaked into the held samples through the half-on switches, and the sfdr b
 66.8 dB at ss_cold (bin 43). Read 0.3 ns after the bottom fall, with the sampling switch
 already off, the same record gives 72.5 dB. The stand-in now starts 2.1 ns after the clock's
 falling edge, which still ends 60 ps before the bottom phase rises at ff_hot.
+
+## well trim: low codes forward-bias the PMOS junctions
+The trim search's sampler_spur runs measure the plates and inputs against the well at every
+code. With the stand-in SAR driving a plate to 0.8 V and the bottom phase's rise kicking it
+further, the plate stands up to 0.529 V above the well at code 0 (ff, 0 C, 1.32 V), and codes 0
+to 4 pass the 0.3 V limit at one or more of the 20 runs. The well_floor row only holds the taps
+above 0.5 V, which is not enough for a plate that reaches about 1.05 V. The search takes code 7
+at every process, where the largest forward bias is 0.218 V, so no sign-off figure misses.
+The fix is to raise the lower taps of the rppd string, which is not made yet.
