@@ -11,6 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 STRETCH = re.compile(r"stretch row (\S+), (.+?): ")
+# Benches whose decks hold the core, which the models configuration simulates from its extracted layout
+CORE_BENCHES = {"channel", "sfdr", "well_gain", "bandwidth", "offset", "noise", "stability", "powerdown"}
 START, END = "<!-- results: scripts/results_table.py -->", "<!-- end of results -->"
 
 
@@ -49,7 +51,10 @@ def table(run, label):
         cells, sources = [], set()
         for corner in CORNERS:
             entries = found.get(corner, [])
-            sources |= {"RTL" if row["figure"].startswith("sequencer.") else source for _, source in entries}
+            bench = row["figure"].split(".")[0]
+            sources |= {"RTL" if bench == "sequencer" else
+                        "extracted core, schematic elsewhere" if bench in CORE_BENCHES and source == "schematic" else source
+                        for _, source in entries}
             if not entries:
                 cells.append("")
                 continue

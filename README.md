@@ -29,35 +29,37 @@ common-mode buffer and the well have settled, then raises ready.
 
 ## Results
 
-Every figure below comes from the schematic: the leaf cells' xschem netlists and the
-sequencer's mapped netlist, simulated in ngspice by `signoff run`. No layout is drawn yet, so
-nothing here is extracted, and the model does not exist yet. Rows that are not met or not
-built stand in signoff/pending with their reasons.
+The table comes from `signoff run signoff/bluewell_sampler.toml` in the CI run named in it. In
+that configuration the core (both switch sets and the 16 + 16 unit cap_cmim array) is simulated
+from its layout, extracted by Magic, and the other leaf cells and the sequencer from their
+netlists, so signoff marks those figures as schematic and the last column says "extracted
+core, schematic elsewhere". The model does not exist yet. Rows that are not met or not built
+stand in signoff/pending with their reasons.
 
 <!-- results: scripts/results_table.py -->
-Figures from the sign-off run of commit 36c4f7b (.ci/run in a clean clone on 8 cores, 22 December 2026). Each corner shows the worst value over its conditions and samples.
+Figures from the CI run of commit 3f2ea4f (.ci/run in a clean clone with an empty HOME on 8 cores, 23 December 2026). Each corner shows the worst value over its conditions and samples.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Result | From |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | ≤ 8 | mV | 4.198 |  |  |  | met | schematic |
-| function | ≤ 8 | mV | 4.198 | 5.51 | 5.288 | 4.38 | met | schematic |
-| sfdr | ≥ 54 | dB | 76.6 | 69.69 | 74.85 | 86.88 | met | schematic |
-| bandwidth | ≥ 600 | MHz |  | 764.8 | 745.9 |  | met | schematic |
-| offset | ≤ 1.5 | mV | 0.2142 |  |  |  | met | schematic |
-| ktc_snr | ≥ 66 | dB | 68.9 | 69.27 | 69.27 | 68.48 | met | schematic |
-| ready_time | ≤ 128 | cycles | 72 | 72 | 72 | 72 | met | schematic |
-| first_sample | ≤ 0.5 | mV | 0.05328 | 0.2029 | 0.1424 | 0.05763 | met | schematic |
-| no_early_sample | ≤ 0 | samples | 0 | 0 | 0 | 0 | met | schematic |
-| forward_bias_wakeup | ≤ 0.3 | V | 0.09309 | 0.109 | 0.07172 | 0.105 | met | schematic |
-| forward_bias_signal | ≤ 0.3 | V | 0.09532 | 0.0869 | 0.07152 | 0.09354 | met | schematic |
-| well_in_powerdown | ≤ 5 | mV | 0.006445 | 0.006959 | 0.009961 | 0.03614 | met | schematic |
-| bootstrap_startup | ≥ 99 | % | 99.98 | 99.8 | 99.74 | 100 | met | schematic |
-| power | ≤ 2 | mW | 0.6403 |  |  |  | met | schematic |
-| powerdown_current | ≤ 5 | uA |  |  |  | 3.514 | met | schematic |
-| well_floor | ≥ 0.5 | V | 0.5621 | 0.6038 | 0.615 | 0.5486 | met | schematic |
-| cm_buffer_stability | ≥ 60 | deg | 85.06 | 84.67 | 86.89 | 89.54 | met | schematic |
-| well_buffer_stability | ≥ 45 | deg | 70.19 | 75.31 | 75.08 | 68.06 | met | schematic |
-| well_bias_gain | ≥ 6 | dB | -1.295 |  |  |  | not met (stretch) | schematic |
+| function_tt | ≤ 8 | mV | 4.768 |  |  |  | met | extracted core, schematic elsewhere |
+| function | ≤ 8 | mV | 4.768 | 5.746 | 5.799 | 5.224 | met | extracted core, schematic elsewhere |
+| sfdr | ≥ 54 | dB | 74.69 | 72.56 | 72.82 | 84.95 | met | extracted core, schematic elsewhere |
+| bandwidth | ≥ 600 | MHz |  | 723.8 | 706.9 |  | met | extracted core, schematic elsewhere |
+| offset | ≤ 1.5 | mV | 0.08337 |  |  |  | met | extracted core, schematic elsewhere |
+| ktc_snr | ≥ 66 | dB | 68.97 | 69.33 | 69.33 | 68.56 | met | extracted core, schematic elsewhere |
+| ready_time | ≤ 128 | cycles | 72 | 72 | 72 | 72 | met | extracted core, schematic elsewhere |
+| first_sample | ≤ 0.5 | mV | 0.05154 | 0.1836 | 0.08023 | 0.05411 | met | extracted core, schematic elsewhere |
+| no_early_sample | ≤ 0 | samples | 0 | 0 | 0 | 0 | met | extracted core, schematic elsewhere |
+| forward_bias_wakeup | ≤ 0.3 | V | 0.1052 | 0.1162 | 0.07098 | 0.09652 | met | extracted core, schematic elsewhere |
+| forward_bias_signal | ≤ 0.3 | V | 0.08735 | 0.08844 | 0.07137 | 0.1039 | met | extracted core, schematic elsewhere |
+| well_in_powerdown | ≤ 5 | mV | 0.004957 | 0.01273 | 0.0002756 | 0.04152 | met | extracted core, schematic elsewhere |
+| bootstrap_startup | ≥ 99 | % | 99.98 | 99.8 | 99.75 | 100 | met | extracted core, schematic elsewhere |
+| power | ≤ 2 | mW | 0.6377 |  |  |  | met | extracted core, schematic elsewhere |
+| powerdown_current | ≤ 5 | uA |  |  |  | 3.772 | met | extracted core, schematic elsewhere |
+| well_floor | ≥ 0.5 | V | 0.5539 | 0.5974 | 0.6088 | 0.5327 | met | schematic |
+| cm_buffer_stability | ≥ 60 | deg | 85.22 | 84.81 | 87.02 | 89.71 | met | extracted core, schematic elsewhere |
+| well_buffer_stability | ≥ 45 | deg | 70.49 | 71.62 | 70.89 | 68.08 | met | extracted core, schematic elsewhere |
+| well_bias_gain | ≥ 6 | dB | 1.116 |  |  |  | missed on the schematic (stretch) | extracted core, schematic elsewhere |
 | model_agreement | ≤ 3 | dB |  |  |  |  | not measured | not run |
 | model_sndr_single | none | dB |  |  |  |  | not measured (stretch) | not run |
 | model_sndr_interleaved | none | dB |  |  |  |  | not measured (stretch) | not run |
@@ -66,26 +68,33 @@ Figures from the sign-off run of commit 36c4f7b (.ci/run in a clean clone on 8 c
 | sequencer_route | ≤ 0 | violations |  |  |  |  | not measured | not run |
 | sequencer_setup | ≥ 0 | ns |  |  |  |  | not measured | not run |
 | sequencer_hold | ≥ 0 | ns |  |  |  |  | not measured | not run |
-| well_supply_shift | ≤ 25 | mV | 10.66 | 1.891 | 21.66 | 12.9 | met | schematic |
-| powerdown_current_asleep | ≤ 5 | uA |  |  |  | 3.982 | met | schematic |
+| well_supply_shift | ≤ 25 | mV | 8.515 | -0.845 | 14.85 | 9.057 | met | schematic |
+| powerdown_current_asleep | ≤ 5 | uA |  |  |  | 3.997 | met | extracted core, schematic elsewhere |
 | clock_nonoverlap | ≥ 100 | ps | 187.7 | 302.6 | 298.2 | 131.8 | met | schematic |
-| clock_bottom_lead | ≥ 80 and ≤ 150 | ps | 117.5 | 130.7 | 98.64 | 99.38 | met | schematic |
-| clock_track | ≥ 1.75 | ns | 2.079 | 1.959 | 1.962 | 2.101 | met | schematic |
+| clock_bottom_lead | ≥ 80 and ≤ 150 | ps | 116.9 | 126.5 | 94.42 | 99.24 | met | schematic |
+| clock_bottom_lead_supply | ≥ 80 and ≤ 150 | ps |  | 158.2 |  | 99.24 | not met | schematic |
+| clock_track | ≥ 1.75 | ns | 1.986 | 1.813 | 1.823 | 2.034 | met | schematic |
+| stand_in_read_margin | ≥ 50 | ps | 707.2 | 113.1 | 125.6 | 981.2 | met | extracted core, schematic elsewhere |
+| stand_in_release_margin | ≥ 50 | ps | 491.4 | 1207 | 1154 | 141.3 | met | extracted core, schematic elsewhere |
 <!-- end of results -->
 
 The stretch row well_bias_gain is not met: against the same channel with its well tied to
-vdd, the trimmed well changes SFDR by -1.3 dB at tt, because the trim hardly moves the bow of
-this switch pair (see The well trim below). Two figures have no row. In the same run
-(schematic), a full-scale step between two samples leaves at most 1.23 mV at the bottom fall
-(step_residue_mv, ss_cold), and the well at ready lies within 0.62 mV of its value 64 cycles
-later (well_settle_mv, ss_cold).
+vdd, the trimmed well changes SFDR by +1.1 dB at tt, because the well does not reach the image
+that sets SFDR (see The well trim below). In the analog configuration of the same run, the core
+passes DRC with no violation, LVS with 38 devices and 14 ports matched, and extraction with
+194 fF of wiring, and its bandwidth row reads 722.1 MHz at ss_cold and 707.5 MHz at ss_hot with
+the core extracted. Two figures have no row. In the same run a full-scale step between two
+samples leaves at most 1.27 mV at the bottom fall (step_residue_mv, ss_cold), and the well at
+ready lies within 0.64 mV of its value 64 cycles later (well_settle_mv, ss_cold).
 
 ![Spectrum of the held samples at tt](doc/sfdr_spectrum_tt.png)
 
 ![Supply ramp and wake-up at tt](doc/wake_up_tt.png)
 
 The plots are written by scripts/plot_datasheet.py (`make plots`, needs matplotlib) from the
-sfdr and channel benches of the sign-off run named above (commit 36c4f7b), at tt, on the schematic.
+sfdr and channel benches of an earlier sign-off run (commit 36c4f7b, .ci/run in a clean clone),
+at tt, with every cell on its schematic and the core not yet drawn. They were not redrawn from
+the run above.
 
 ## Tools this project needs
 
@@ -108,28 +117,50 @@ Two commands do all set-up on a fresh machine:
 
 ## Run time
 
-Each run is one ngspice process on one thread. The times below are the wall times of single
-runs inside the sign-off run of commit 36c4f7b (.ci/run in a clean clone, eight runs at a
-time on 8 cores), which stand close to each run's CPU time.
+Each run is one ngspice process on one thread. The times below are wall times of single runs
+inside the CI run of commit 3f2ea4f (.ci/run in a clean clone with an empty HOME, both
+configurations at once, ten runs at a time on 8 cores), read from the file times of each run's
+folder. With ten runs on eight cores they stand up to a quarter above each run's CPU time.
 
-| Bench | Runs in sign-off | tt (min) | ss_hot (min) |
-|---|---|---|---|
-| channel | 4 corners | 21.0 | 17.6 |
-| sfdr | 4 corners | 22.3 | 18.5 |
-| well_gain | tt, two channels in parallel | 19.7 | not run |
-| bandwidth | ss_cold, ss_hot | not run | 11.8 |
-| offset | 30 mismatch samples at tt | 0.7 each | not run |
-| well_bias | 4 corners, three supplies each | 1.0 | 1.0 |
-| clock_gen | 4 corners | 0.6 | 0.7 |
-| powerdown | ff_hot only (1.2 min), once more for its planted fault | not run | not run |
-| noise, stability, sequencer | 4, 4 and 1 runs | under 0.1 | under 0.1 |
+| Bench | Runs in sign-off | tt (min) | ss_hot (min) | All runs (min) |
+|---|---|---|---|---|
+| channel | 4 corners, real sequencer | 25.2 | 24.5 | 99.6 |
+| sfdr | 4 corners, sequencer outputs driven | 20.4 | 17.1 | 77.0 |
+| offset | 30 mismatch samples at tt | 2.4 to 3.1 each | not run | 82.9 |
+| well_gain | tt, two sfdr decks as two processes | 17.1 for both | not run | 34.2 |
+| bandwidth (models) | ss_cold, ss_hot | not run | 10.2 | 21.0 |
+| bandwidth (analog, extracted kit cells) | ss_cold, ss_hot | not run | 13.3 | 27.2 |
+| well_bias | 4 corners, three supplies each | 3.2 | 3.1 | 37.3 |
+| clock_gen | 4 corners, two more supplies at two | 3.0 | 2.8 | 20.9 |
+| powerdown | ff_hot only, once more for its planted fault | not run | not run | 3.5 each |
+| noise, stability, sequencer | 4, 4 and 1 runs | under 0.5 | under 0.5 | 0.8 |
 
-The channel, sfdr and well_gain benches dominate. Each simulates about 210 clock cycles of the
-whole channel, because every channel bench wakes through the real sequencer (72 cycles) and
-the sequencer's 42 standard cells hold 570 of the channel's 772 MOS devices. signoff starts the command
-bench well_gain after the decks, so it sets the tail of the run. The whole CI run took 46
-minutes (wall) and 260 CPU-minutes on 8 cores, above the 30 minutes aimed at. None of these
-benches was shortened, because each row needs its whole record.
+The whole CI run took 57 minutes (wall) on 8 cores, above the 30 minutes aimed at. It is held
+there by the sum of the runs, about 400 CPU-minutes, more than by the longest: the channel bench
+wakes the whole channel through the real sequencer at every corner (25 minutes a corner, the
+sequencer's standard cells being 570 of its 772 MOS devices), the offset bench's 30 mismatch
+samples cost as much as the sfdr bench's four corners, and signoff starts the command bench
+well_gain after the decks, so it sets the tail. No row was dropped or shortened to save time.
+
+The channel bench runs at reltol 1e-3 on a timeline 29 cycles shorter than before. Against the
+same deck at reltol 1e-4 on the old timeline, at tt (schematic core): first_sample_error 0.040
+against 0.053 mV, held_error 4.302 against 4.198 mV, step_residue 0.015 against 0.004 mV,
+boot_charge 99.980 against 99.981 %, well_settle 0.028 against 0.029 mV, forward_bias 0.0998
+against 0.0931 V, power 0.6417 against 0.6402 mW, idd_pd 1.856 against 1.761 uA, well_drop
+0.0048 against 0.0064 mV, ready 72 cycles and no early sample in both. Every figure stays within
+its row's margin.
+
+The driven benches keep the sequencer's clock load on clk_gated (benches/sequencer_clock_load.sp,
+each of the twelve flip-flops' first clock inverter with its own load). `make clock-load` runs
+the channel bench and its driven twin at reltol 1e-4 (schematic core). Clock to bottom fall:
+989.2 against 988.9 ps at tt and 1564.0 against 1563.5 ps at ss_hot. Track length: 1.9640
+against 1.9701 ns at tt and 1.7814 against 1.7913 ns at ss_hot. The largest difference is
+9.8 ps, within the 10 ps allowed.
+
+The analog configuration simulates the kit's standard cells from their extracted layouts, and
+the models configuration from their netlists. With the core extracted in both, the bandwidth
+at ss_hot reads 707.5 MHz in the analog configuration and 706.9 MHz in the models
+configuration (CI run above).
 
 ## Ports
 
