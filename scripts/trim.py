@@ -244,13 +244,12 @@ def floor_section():
     return text, max(moves)
 
 
-def resolution():
+def resolution(moved):
     """The record's resolution, widened to the numerical floor's move where that run exists."""
-    moved = floor_section()[1]
     return RESOLUTION_DB if moved is None else max(RESOLUTION_DB, round(moved + 0.05, 1))
 
 
-def write_record(runs, chosen, quick=False):
+def write_record(runs, chosen, floor_result, quick=False):
     codes = list(CODES) + [WELL_AT_VDD]
     choices = "\n".join(
         f"| {p} | {chosen[p]} | {worst(runs, p, chosen[p], 'harmonic'):.1f} | {worst(runs, p, WELL_AT_VDD, 'harmonic'):.1f} "
@@ -259,10 +258,10 @@ def write_record(runs, chosen, quick=False):
     forward = max((result[c]["forward"], c, where) for _, where, result in runs for c in CODES)
     lowest = min((result[c]["well"], c, where) for _, where, result in runs for c in CODES)
     spread = max(max(result[c]["harmonic"] for c in CODES) - min(result[c]["harmonic"] for c in CODES) for _, _, result in runs)
-    floor, moved = floor_section()
+    floor, moved = floor_result
     cpu = "\n".join(f"| {where} | {result['minutes']:.0f} |" for _, where, result in runs)
     missing = [p for p in PROCESS_IDS if p not in chosen]
-    widened = resolution()
+    widened = resolution(moved)
     resolved = ("The numerical floor was not run, so the resolution stays at its floor of a 16-sample record."
                 if moved is None else
                 f"The floor run below moves a code's harmonic by up to {moved:.1f} dB, so differences below {widened:.1f} dB "
@@ -361,9 +360,10 @@ def main():
         pending = [pool.submit(run_plain, *point, simulate) for point in plain]
         runs = run_signoff(simulate and not plain_only, quick)
         runs += [future.result() for future in pending]
-    chosen = choose(runs, resolution())
+    floor = floor_section()
+    chosen = choose(runs, resolution(floor[1]))
     write_table(chosen)
-    write_record(runs, chosen, quick)
+    write_record(runs, chosen, floor, quick)
     for process, code in chosen.items():
         print(f"{process}: code {code}")
 
