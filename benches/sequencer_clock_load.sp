@@ -10,15 +10,19 @@ xthird clock_other clock_b vdd vss sg13g2_inv_1
 .ends flop_clock_pin
 
 * TWELVE FLIP-FLOPS
-xclock_pin0 clk_gated vdd 0 flop_clock_pin
-xclock_pin1 clk_gated vdd 0 flop_clock_pin
-xclock_pin2 clk_gated vdd 0 flop_clock_pin
-xclock_pin3 clk_gated vdd 0 flop_clock_pin
-xclock_pin4 clk_gated vdd 0 flop_clock_pin
-xclock_pin5 clk_gated vdd 0 flop_clock_pin
-xclock_pin6 clk_gated vdd 0 flop_clock_pin
-xclock_pin7 clk_gated vdd 0 flop_clock_pin
-xclock_pin8 clk_gated vdd 0 flop_clock_pin
-xclock_pin9 clk_gated vdd 0 flop_clock_pin
-xclock_pin10 clk_gated vdd 0 flop_clock_pin
-xclock_pin11 clk_gated vdd 0 flop_clock_pin
+.subckt sequencer_clock_load clk_gated vdd vss
+xclock_pin0 clk_gated vdd vss flop_clock_pin
+xclock_pin1 clk_gated vdd vss flop_clock_pin
+xclock_pin2 clk_gated vdd vss flop_clock_pin
+xclock_pin3 clk_gated vdd vss flop_clock_pin
+xclock_pin4 clk_gated vdd vss flop_clock_pin
+xclock_pin5 clk_gated vdd vss flop_clock_pin
+xclock_pin6 clk_gated vdd vss flop_clock_pin
+xclock_pin7 clk_gated vdd vss flop_clock_pin
+xclock_pin8 clk_gated vdd vss flop_clock_pin
+xclock_pin9 clk_gated vdd vss flop_clock_pin
+xclock_pin10 clk_gated vdd vss flop_clock_pin
+xclock_pin11 clk_gated vdd vss flop_clock_pin
+.ends sequencer_clock_load
+
+xsequencer_load clk_gated vdd 0 sequencer_clock_load

@@ -50,3 +50,17 @@ def spur_bin(samples, tone_bin):
     power = power_spectrum(samples)
     power[tone_bin] = 0.0
     return int(np.argmax(power))
+
+
+def sndr_db(samples, tone_bin):
+    """Fundamental against the power of every other bin, DC excluded; the record must be coherent."""
+    power = power_spectrum(samples)
+    if not 0 < tone_bin < power.size:
+        raise RecordError(f"bin {tone_bin} lies outside the spectrum of {len(samples)} samples")
+    fundamental = power[tone_bin]
+    rest = power.sum() - fundamental
+    if fundamental <= 0:
+        raise RecordError("the fundamental bin is empty")
+    if rest <= 0:
+        return float("inf")
+    return float(10 * np.log10(fundamental / rest))
