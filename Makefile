@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist rtl layout test signoff check channel plots trim trim-floor clock-load crossings sfdr-floor clean
+.PHONY: all setup netlist rtl layout flow flow-picture test signoff check channel plots trim trim-floor clock-load crossings sfdr-floor clean
 
 all: netlist rtl layout
 
@@ -40,6 +40,14 @@ layout: $(BUILD)/layout/core.gds
 $(BUILD)/layout/core.gds: layout/core.py $(BUILD)/xschem/core.spice
 	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz -r layout/core.py
 	@test -s $@
+
+# SEQUENCER THROUGH THE OPENROAD FLOW
+# The sequencer_flow bench runs the same script in its own folder, so make signoff needs neither target.
+flow:
+	$(PYTHON) scripts/sequencer_flow.py $(BUILD)/flow
+
+flow-picture: flow
+	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz -rd folder=$(BUILD)/flow -r scripts/sequencer_picture.py
 
 # TESTS AND SIGN-OFF
 test: setup

@@ -53,6 +53,7 @@ def table(run, label):
             entries = found.get(corner, [])
             bench = row["figure"].split(".")[0]
             sources |= {"RTL" if bench == "sequencer" else
+                        "routed layout (OpenROAD flow)" if bench == "sequencer_flow" else
                         "extracted core, schematic elsewhere" if bench in CORE_BENCHES and source == "schematic" else source
                         for _, source in entries}
             if not entries:

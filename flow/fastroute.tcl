@@ -1,0 +1,3 @@
+# Raised from the platform's 0.05, together with the track pitches in make_tracks.tcl, to shorten routing.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -104,7 +104,8 @@ the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ev
 that failed is on the pending list in signoff/pending. The design also needs ngspice 45,
 xschem, Yosys with read_slang, Icarus Verilog and Verilator, KLayout with its Python module
 (the layout script and signoff's DRC), Magic and Netgen (signoff's extraction and LVS),
-Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow, the
+sequencer's flow), Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 Two commands do all set-up on a fresh machine:
 
@@ -244,7 +245,7 @@ start made independent of the plate's previous level first.
 
 signoff/pending lists every row and part that is not met or not built, with its reason.
 In short: the Python model with its agreement row and the planted circuit fault that must move
-a model figure, the sequencer's OpenROAD flow with its route and slack rows, and the datasheet.
+a model figure, and the datasheet.
 The bottom lead of clock_gen leaves its 80 to 150 ps window where gate and RC delays part (ss at
 1.32 V, ff at 1.08 V, fs at 1.08 V and 100 C, MOS against passives), which the project row
 clock_bottom_lead_supply and the pending list carry. The analog configuration's bandwidth row is
@@ -275,9 +276,10 @@ CPU-minutes, two runs at a time).
 | spice/ | the channel, hand-written SPICE |
 | rtl/ | the wake sequencer in SystemVerilog |
 | layout/ | the core's layout script |
-| scripts/ | synthesis, the mapped netlist to SPICE, the trim search, crossings, the SFDR breakdown, the clock-load check, the sequencer bench, the results table and plots |
+| flow/ | the sequencer's OpenROAD flow: configuration, SDC, tracks, routing and report hooks |
+| scripts/ | synthesis, the mapped netlist to SPICE, the trim search, crossings, the SFDR breakdown, the clock-load check, the sequencer bench, the sequencer flow and its picture, the results table and plots |
 | benches/ | ngspice decks, one bench a file, and the trim table |
-| bluewell/ | measurement code: records, FFT and SFDR, spurs, bandwidth, forward bias, bench figures |
-| tests/ | pytest tests of the measurement code, the trim choice and the sequencer, and the planted faults |
+| bluewell/ | measurement code: records, FFT and SFDR, spurs, bandwidth, forward bias, bench figures, the sequencer flow's reports |
+| tests/ | pytest tests of the measurement code, the trim choice, the sequencer and its flow reports, and the planted faults |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, breakdown, trim record and attempts, crossings, design failures, plots and the layout picture |
+| doc/ | design review, breakdown, trim record and attempts, crossings, design failures, plots and the layout pictures |
