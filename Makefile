@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist rtl layout test signoff check channel plots trim trim-floor clock-load crossings sfdr-floor clean
+.PHONY: all setup netlist rtl layout test signoff check channel plots trim trim-floor clock-load crossings sfdr-floor power-split clean
 
 all: netlist rtl layout
 
@@ -95,6 +95,10 @@ crossings: all
 # NUMERICAL FLOOR OF THE SFDR BENCH, OUTSIDE CI
 sfdr-floor: netlist
 	$(PYTHON) scripts/sfdr_breakdown.py --floor
+
+# POWER AND POWER-DOWN CURRENT BY BLOCK, OUTSIDE CI
+power-split: netlist rtl
+	$(PYTHON) scripts/power_split.py
 
 clean:
 	rm -rf $(BUILD)
