@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist rtl layout test signoff check channel plots trim trim-floor clock-load crossings sfdr-floor power-split clean
+.PHONY: all setup netlist rtl layout test signoff check channel plots datasheet trim trim-floor clock-load crossings sfdr-floor power-split clean
 
 all: netlist rtl layout
 
@@ -71,9 +71,17 @@ check: setup all test signoff
 channel: setup all
 	signoff sim signoff/bluewell_sampler.toml channel --corner tt
 
-# DATASHEET PLOTS, FROM THE LAST SIGN-OFF RUN
+# DATASHEET PLOTS AND RESULTS FROM A NAMED SIGN-OFF RUN
+# make datasheet RUN=build/signoff RUN_NAME="CI run of commit 3f2ea4f"
+RUN ?= build/signoff
+
 plots:
-	$(PYTHON) scripts/plot_datasheet.py
+	@test -n "$(RUN_NAME)" || { echo "plots: name the run, for example RUN_NAME=\"CI run of commit 3f2ea4f\"" >&2; exit 1; }
+	$(PYTHON) -m pip install -q --no-cache-dir matplotlib
+	$(PYTHON) scripts/plot_datasheet.py $(RUN) --name "$(RUN_NAME)"
+
+datasheet: plots
+	$(PYTHON) scripts/results_table.py $(RUN)/bluewell_sampler "the $(RUN_NAME)" --datasheet
 
 # TRIM TABLE
 trim: netlist

@@ -9,6 +9,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+LIMITS = "signoff/bluewell_sampler.limits.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 STRETCH = re.compile(r"stretch row (\S+), (.+?): ")
 # Benches whose decks hold the core, which the models configuration simulates from its extracted layout
@@ -27,12 +28,13 @@ def limit(row):
 
 def rows():
     specs = []
-    for path in ("signoff/bluewell_sampler.limits.toml", "signoff/bluewell_sampler.toml"):
+    for path in (LIMITS, "signoff/bluewell_sampler.toml"):
         specs += tomllib.loads((ROOT / path).read_text()).get("spec", [])
     return specs
 
 
-def table(run, label):
+def measured(run):
+    """Each row with its worst value at every corner, its result and where its figures come from."""
     values = {}
     with open(run / "spec" / "values.csv") as handle:
         for entry in csv.DictReader(handle):
@@ -43,8 +45,7 @@ def table(run, label):
     for item in report["checks"]["spec"]["items"]:
         status[item["name"]] = item["status"]
     stretch = dict(STRETCH.match(note).groups() for note in report["checks"]["spec"]["notes"] if STRETCH.match(note))
-    lines = [f"Figures from {label}. Each corner shows the worst value over its conditions and samples.", "",
-             "| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Result | From |", "|---|---|---|---|---|---|---|---|---|"]
+    found_rows = []
     for row in rows():
         name = row["name"]
         found = values.get(name, {})
@@ -66,18 +67,51 @@ def table(run, label):
             result = f"{stretch.get(name, 'no verdict in the report')} (stretch)"
         elif not found:
             result = "not measured"
-        lines.append(f"| {name} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {result} | {', '.join(sorted(sources)) or 'not run'} |")
+        found_rows.append((row, cells, result, ", ".join(sorted(sources)) or "not run"))
+    return found_rows
+
+
+def table(run, label):
+    lines = [f"Figures from {label}. Each corner shows the worst value over its conditions and samples.", "",
+             "| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Result | From |", "|---|---|---|---|---|---|---|---|---|"]
+    for row, cells, result, source in measured(run):
+        lines.append(f"| {row['name']} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {result} | {source} |")
     return "\n".join(lines)
 
 
-def main(run="build/signoff/bluewell_sampler", label="the last sign-off run"):
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    block = f"{START}\n{table(ROOT / run, label)}\n{END}"
-    if START not in text:
-        sys.exit("results table: README has no results marker")
-    readme.write_text(re.sub(re.escape(START) + r".*?" + re.escape(END), lambda _: block, text, flags=re.S))
+def datasheet_table(run, label):
+    """The specification's rows, with what each figure is and the bench that made it."""
+    specified = {row["name"] for row in tomllib.loads((ROOT / LIMITS).read_text()).get("spec", [])}
+    lines = [f"Figures from {label}. Each corner shows the worst value over its conditions and samples.", "",
+             "| Row | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Result | Bench | From |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row, cells, result, source in measured(run):
+        if row["name"] not in specified:
+            continue
+        lines.append(f"| {row['name']} | {row.get('about', '')} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells)
+                     + f" | {result} | {row['figure'].split('.')[0]} | {source} |")
+    return "\n".join(lines)
+
+
+def write_block(path, block):
+    text = path.read_text()
+    if START not in text or END not in text:
+        sys.exit(f"results table: {path.relative_to(ROOT)} has no results marker")
+    path.write_text(re.sub(re.escape(START) + r".*?" + re.escape(END), lambda _: f"{START}\n{block}\n{END}", text,
+                           flags=re.S))
+
+
+def main():
+    arguments = sys.argv[1:]
+    datasheet = "--datasheet" in arguments
+    run, label = ([word for word in arguments if word != "--datasheet"] + [None, None])[:2]
+    run = ROOT / (run or "build/signoff/bluewell_sampler")
+    label = label or "the last sign-off run"
+    if datasheet:
+        write_block(ROOT / "doc" / "datasheet.md", datasheet_table(run, label))
+    else:
+        write_block(ROOT / "README.md", table(run, label))
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    main()

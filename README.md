@@ -91,10 +91,7 @@ ready lies within 0.64 mV of its value 64 cycles later (well_settle_mv, ss_cold)
 
 ![Supply ramp and wake-up at tt](doc/wake_up_tt.png)
 
-The plots are written by scripts/plot_datasheet.py (`make plots`, needs matplotlib) from the
-sfdr and channel benches of an earlier sign-off run (commit 36c4f7b, .ci/run in a clean clone),
-at tt, with every cell on its schematic and the core not yet drawn. They were not redrawn from
-the run above.
+The [datasheet](doc/datasheet.md) gives these plots, redrawn from the run above by `make datasheet`, with the others, the power by block and the SAR's timing rules.
 
 ## Tools this project needs
 
