@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist rtl layout flow flow-picture test signoff check channel plots trim trim-floor clock-load crossings sfdr-floor clean
+.PHONY: all setup netlist rtl layout flow flow-picture test signoff check channel plots datasheet trim trim-floor clock-load crossings sfdr-floor power-split clean
 
 all: netlist rtl layout
 
@@ -79,9 +79,17 @@ check: setup all test signoff
 channel: setup all
 	signoff sim signoff/bluewell_sampler.toml channel --corner tt
 
-# DATASHEET PLOTS, FROM THE LAST SIGN-OFF RUN
+# DATASHEET PLOTS AND RESULTS FROM A NAMED SIGN-OFF RUN
+# make datasheet RUN=build/signoff RUN_NAME="CI run of commit 3f2ea4f"
+RUN ?= build/signoff
+
 plots:
-	$(PYTHON) scripts/plot_datasheet.py
+	@test -n "$(RUN_NAME)" || { echo "plots: name the run, for example RUN_NAME=\"CI run of commit 3f2ea4f\"" >&2; exit 1; }
+	$(PYTHON) -m pip install -q --no-cache-dir matplotlib
+	$(PYTHON) scripts/plot_datasheet.py $(RUN) --name "$(RUN_NAME)"
+
+datasheet: plots
+	$(PYTHON) scripts/results_table.py $(RUN)/bluewell_sampler "the $(RUN_NAME)" --datasheet
 
 # TRIM TABLE
 trim: netlist
@@ -103,6 +111,10 @@ crossings: all
 # NUMERICAL FLOOR OF THE SFDR BENCH, OUTSIDE CI
 sfdr-floor: netlist
 	$(PYTHON) scripts/sfdr_breakdown.py --floor
+
+# POWER AND POWER-DOWN CURRENT BY BLOCK, OUTSIDE CI
+power-split: netlist rtl
+	$(PYTHON) scripts/power_split.py
 
 clean:
 	rm -rf $(BUILD)
