@@ -34,7 +34,7 @@ class Parameters:
     drive_shape: list  # gate drive over the track phase, as a share of its final value
     drive_mid: list  # V, final gate drive at 0.6 V input, after a 0.4 V and after a 0.8 V reference
     drive_slope: list  # V/V, its change with the input level, same order
-    plate_start_mid: list  # V, plate level as the track phase starts, at 0.6 V input, same order
+    plate_start_mid: list  # V, plate level as the track phase starts, after a 0.6 V sample, same order
     plate_start_slope: list  # V/V
     held_error: list  # V, polynomial in the differential input, lowest power first
     noise_rms: float  # V, differential held noise (kT/C estimate from .noise)
@@ -138,13 +138,14 @@ def track(parameters, source, sample_times, previous):
     """Plate voltage at each sampling instant.
 
     Over the track phase before each instant, C(v) dv/dt = (vs(t) - v) / (Rs + R(v, Vgs(t))),
-    from the plate level the SAR left behind. `source(t)` gives the source voltage of one side.
+    from the plate level that the SAR left behind after the previous sample. `source(t)` gives
+    the source voltage of one side.
     """
     sample_times = np.asarray(sample_times, dtype=float)
     steps = int(math.ceil(parameters.track_time / STEP))
     step = parameters.track_time / steps
     start = sample_times - parameters.track_time
-    plate = plate_start(parameters, source(start), previous)
+    plate = plate_start(parameters, source(sample_times - parameters.period), previous)
 
     def slope(elapsed, plate):
         drive = gate_drive(parameters, elapsed, plate, previous)

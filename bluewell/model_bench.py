@@ -18,7 +18,6 @@ from bluewell.well_gain import spiceinit
 
 DECKS = ROOT / "benches/model"
 TIMEOUT = 3600
-WARM_UP = 2  # samples left out while the bootstrap and common mode settle
 SOURCE_RESISTANCE = 50.0
 STEP_LEVEL = 0.3  # V, differential input of the four-channel deck
 
@@ -67,22 +66,22 @@ def logged(log, pattern, what):
 
 # TRACK PHASE OF THE AWAKE CHANNEL
 
-def track_phases(record):
-    """(track rise, bottom fall, reference class) of every sample after the warm-up."""
+def track_phases(record, start):
+    """(track rise, bottom fall, reference class) of every sample after `start`."""
     supply = float(np.median(record["vdd"]))
     half = supply / 2
     rises = record.crossings("track", half, falling=False)
     falls = record.crossings("bottom", half, falling=True)
     drives = record.crossings("sar", half, falling=False)
     phases = []
-    for fall in falls[WARM_UP:]:
+    for fall in falls[falls > start]:
         rise, drive = rises[rises < fall], drives[drives < fall]
         if not rise.size or not drive.size or drive[-1] > rise[-1]:
             raise BenchError(f"no track phase or SAR drive before the bottom fall at {fall:.4g} s")
         reference = float(record.at("reference", drive[-1] + 0.2e-9)[0])
         phases.append((rise[-1], fall, 0 if reference < 0.6 else 1))
-    if len(phases) < 12:
-        raise BenchError(f"{len(phases)} track phases where the staircase needs 12")
+    if len(phases) < 17:
+        raise BenchError(f"{len(phases)} track phases where the staircase has 17")
     return phases
 
 
@@ -91,8 +90,10 @@ def line_fit(levels, values):
     return float(mid), float(slope)
 
 
-def track_parameters(record):
-    phases = track_phases(record)
+def track_parameters(record, timeline):
+    """The last three samples of the warm-up and every sample of the staircase."""
+    period = timeline["period"]
+    phases = track_phases(record, timeline["t_steps"] - 2 * period)
     track_time = float(np.mean([fall - rise for rise, fall, _ in phases]))
     grid = np.linspace(0, track_time, 240)
     drive_mid, drive_slope, start_mid, start_slope = [], [], [], []
@@ -106,7 +107,7 @@ def track_parameters(record):
                 levels.append(level)
                 drives.append(record.at(f"gate_{side}", fall - 30e-12)[0] - level)
                 starts.append(record.at(f"sample_{side}", rise - 20e-12)[0])
-                start_levels.append(record.at(f"source_{side}", rise)[0])
+                start_levels.append(record.at(f"source_{side}", fall - period)[0])
         if len(levels) < 8:
             raise BenchError(f"{len(levels)} samples after reference class {previous}")
         mid, slope = line_fit(levels, drives)
@@ -140,11 +141,12 @@ def track_parameters(record):
     }, phases
 
 
-def held_points(record, phases):
-    """Differential source and held difference at each DC sample, with its reference class."""
+def held_points(record, phases, period):
+    """Differential source at each DC sample and at the one before, the held difference and the reference class."""
     falls = np.array([fall for _, fall, _ in phases])
     source = record.at("source_p", falls) - record.at("source_n", falls)
-    return source, held(record, falls), np.array([previous for _, _, previous in phases])
+    before = record.at("source_p", falls - period) - record.at("source_n", falls - period)
+    return source, before, held(record, falls), np.array([previous for _, _, previous in phases])
 
 
 # SWITCH PAIR
@@ -198,8 +200,9 @@ def channel_spread(record, timeline):
     gains, offsets = [], []
     for channel in range(4):
         falls = record.crossings(f"bottom{channel}", supply / 2, falling=True)
-        before, after = falls[falls < step][WARM_UP:], falls[falls > step + 1e-9][WARM_UP:]
-        if before.size < 2 or after.size < 2:
+        # the last two samples at each level
+        before, after = falls[falls < step][-2:], falls[falls > step + 1e-9][-2:]
+        if falls[falls < step].size < 4 or after.size < 2:
             raise BenchError(f"channel {channel}: {before.size} and {after.size} samples at the two levels")
 
         def held_at(instants):
@@ -210,23 +213,29 @@ def channel_spread(record, timeline):
         def source_at(instants):
             return (record.at("source_p", instants) - record.at("source_n", instants)).mean()
 
-        high, low = held_at(before[:2]), held_at(after[:2])
-        gain = (high - low) / (source_at(before[:2]) - source_at(after[:2]))
+        high, low = held_at(before), held_at(after)
+        gain = (high - low) / (source_at(before) - source_at(after))
         gains.append(gain)
-        offsets.append(high - gain * source_at(before[:2]))
+        offsets.append(high - gain * source_at(before))
     gains, offsets = np.array(gains), np.array(offsets)
     return (gains / gains.mean()).tolist(), (offsets - offsets.mean()).tolist()
 
 
 # PARAMETERS
 
-def fit_held_error(parameters, source, held_value, previous):
-    """Held error at DC less the tracking model's own, as a cubic in the differential input."""
+def fit_held_error(parameters, source, before, held_value, previous):
+    """Held error at DC less the tracking model's own, as a cubic in the differential input.
+
+    The tracking model starts each sample from the plate left after the one before, so the first
+    sample of each DC level carries the settling that the transistors show."""
     parameters.held_error = [0.0]
-    half = np.asarray(source) / 2
-    instants = np.zeros(half.size)
-    modelled = (model.track(parameters, lambda t: model.COMMON_MODE + half + 0 * t, instants, previous)
-                - model.track(parameters, lambda t: model.COMMON_MODE - half + 0 * t, instants, previous))
+    start = -parameters.track_time
+    instants = np.zeros(len(source))
+
+    def side(sign):
+        return lambda t: model.COMMON_MODE + sign * np.where(t < start, np.asarray(before), np.asarray(source)) / 2
+
+    modelled = model.track(parameters, side(+1), instants, previous) - model.track(parameters, side(-1), instants, previous)
     return np.polynomial.polynomial.polyfit(source, held_value - modelled, 3).tolist()
 
 
@@ -243,7 +252,7 @@ def characterise(folder, header, netlist, corner, mismatch):
         track_folder, _ = track_run.result()
         record = Record.read(track_folder / "track.txt")
         timeline = read_timeline(track_folder / "timeline.txt", ["period", "t_steps"])
-        shape, levels, phases = track_parameters(record)
+        shape, levels, phases = track_parameters(record, timeline)
         switch_folder, switch_log = simulate(folder, "switch", deck(DECKS / "switch.sp", header, netlist, levels))
         spread = channels_run.result() if channels_run else None
 
@@ -264,7 +273,7 @@ def characterise(folder, header, netlist, corner, mismatch):
         held_error=[0.0], noise_rms=noise_uv * 1e-6, jitter_rms=clock_jitter(clock_folder, clock_log),
         channel_gain=gains, channel_offset=offsets, **shape)
     parameters.check()
-    parameters.held_error = fit_held_error(parameters, *held_points(record, phases))
+    parameters.held_error = fit_held_error(parameters, *held_points(record, phases, timeline["period"]))
     return parameters
 
 

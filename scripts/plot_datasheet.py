@@ -14,8 +14,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bluewell import run_records  # noqa: E402
+from bluewell import model, run_records  # noqa: E402
 from bluewell.record import Record, RecordError  # noqa: E402
+from bluewell.spectrum import power_spectrum, sfdr_db, sndr_db  # noqa: E402
 
 DOC = ROOT / "doc"
 TRIM_LOGS = ROOT / "build" / "trim"
@@ -215,6 +216,72 @@ def offset(run, run_name):
     save(figure, "offset_histogram.png")
 
 
+# MODEL
+
+MODEL_SOURCE = "model, parameters from block simulations with the core extracted"
+SWEEP_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+
+
+def model_parameters(run, where):
+    path = Path(run) / run_records.CONFIGURATION / "spec" / "model" / where / "model_parameters.json"
+    try:
+        return model.Parameters.read(path)
+    except model.ParameterError as error:
+        raise RecordError(str(error)) from None
+
+
+def model_sweep(run, run_name):
+    """SFDR (128 samples, no noise) and SNDR (1024 samples, kT/C and jitter) against input frequency."""
+    parameters = model_parameters(run, "tt")
+    sfdr_cycles = np.arange(1, 64, 2)
+    sfdr = [sfdr_db(model.held_samples(parameters, model.coherent_frequency(c, 128, parameters.period), 128), c)
+            for c in sfdr_cycles]
+    sndr_cycles = np.arange(9, 512, 32)
+    generator = np.random.default_rng(model.SEED)
+    sndr = [sndr_db(model.held_samples(parameters, model.coherent_frequency(c, 1024, parameters.period), 1024,
+                                       noise=True, generator=generator), c) for c in sndr_cycles]
+    tone = model.coherent_frequency(model.SFDR_CYCLES, model.SFDR_COUNT, parameters.period) / 1e6
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(sfdr_cycles / (128 * parameters.period) / 1e6, sfdr, label="SFDR, model, tt")
+    axes.plot(sndr_cycles / (1024 * parameters.period) / 1e6, sndr, label="SNDR, model, tt")
+    for marker, corner in zip("os^v", SWEEP_CORNERS):
+        transistors = run_records.spectrum(run, corner)["sfdr"]
+        axes.plot(tone, transistors, marker, color="black", markerfacecolor="none", label=f"SFDR, transistors, {corner}")
+        axes.plot(tone, model.sfdr_figures(model_parameters(run, corner))["sfdr_db"], marker, color="tab:red",
+                  markersize=4, label=f"SFDR, model, {corner}")
+    axes.axhline(54, color="tab:red", linestyle="--", linewidth=0.8)
+    axes.set_xlim(0, 125)
+    axes.set_xlabel("Input frequency (MHz), 0.8 Vpp differential")
+    axes.set_ylabel("dB")
+    axes.legend(fontsize=6, ncol=2, loc="lower left")
+    axes.grid(alpha=0.3)
+    title(axes, "SFDR and SNDR against input frequency; transistors: sfdr bench, extracted core",
+          MODEL_SOURCE, run_name)
+    save(figure, "model_sweep.png")
+
+
+def interleaved(run, run_name, sample="tt_sample_1"):
+    parameters = model_parameters(run, sample)
+    frequency = model.coherent_frequency(model.INTERLEAVED_CYCLES, model.INTERLEAVED_COUNT, parameters.period / 4)
+    samples = model.interleaved_samples(parameters, frequency, model.INTERLEAVED_COUNT,
+                                        generator=np.random.default_rng(model.SEED))
+    power = power_spectrum(samples)
+    level = 10 * np.log10(np.maximum(power, 1e-30) / power[model.INTERLEAVED_CYCLES])
+    bins = np.arange(power.size) / (model.INTERLEAVED_COUNT * parameters.period / 4) / 1e6
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(bins[1:], level[1:], linewidth=0.6)
+    axes.set_ylim(-140, 5)
+    axes.set_xlim(0, bins[-1])
+    axes.set_xlabel("Frequency (MHz), four channels at 1 GS/s")
+    axes.set_ylabel("dBc")
+    axes.grid(alpha=0.3)
+    title(axes, f"Four channels interleaved, {frequency / 1e6:.1f} MHz, zero skew, gain and offset of mismatch {sample}, "
+          f"SNDR {sndr_db(samples, model.INTERLEAVED_CYCLES):.1f} dB", MODEL_SOURCE, run_name)
+    save(figure, "interleaved_spectrum.png")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", nargs="?", default="build/signoff", help="sign-off run folder, holding bluewell_sampler/")
@@ -231,6 +298,8 @@ def main():
         tracking(run, arguments.name)
         offset(run, arguments.name)
         trim()
+        model_sweep(run, arguments.name)
+        interleaved(run, arguments.name)
     except RecordError as error:
         sys.exit(f"plots: {error}")
 

@@ -1,10 +1,13 @@
 bluewell_sampler model: four awake channels held at two DC inputs, one mismatch sample
 
 * TIMELINE
+* Four channels find no operating point together, so the supply ramps from zero and the
+* first four samples let each Cboot charge.
 .param period=4n
-.param t_clock=2n
-.param t_step={t_clock+period/2+2.4n+4*period}
-.param t_end={t_clock+9*period}
+.param t_ramp=2n
+.param t_clock={t_ramp+2n}
+.param t_step={t_clock+period/2+2.4n+6*period}
+.param t_end={t_clock+13*period}
 .csparam period={period}
 .csparam t_step={t_step}
 .csparam t_end={t_end}
@@ -15,21 +18,21 @@ bluewell_sampler model: four awake channels held at two DC inputs, one mismatch 
 .option method=gear reltol=1e-4
 
 * SUPPLY, BIAS, TRIM, CLOCK
-vvdd vdd 0 {vdd}
+vvdd vdd 0 pwl(0 0 {t_ramp} {vdd})
 vpd pd 0 0
 vtrim2 trim2 0 {trim2*vdd}
 vtrim1 trim1 0 {trim1*vdd}
 vtrim0 trim0 0 {trim0*vdd}
 vclock clock_source 0 pulse(0 {vdd} {t_clock} 60p 60p {period/2-60p} {period})
 
-* INPUT, +0.3 V DIFFERENTIAL FOR FOUR SAMPLES, THEN -0.3 V
-vsource_p source_p 0 pwl(0 0.75 {t_step} 0.75 {t_step+100p} 0.45)
-vsource_n source_n 0 pwl(0 0.45 {t_step} 0.45 {t_step+100p} 0.75)
+* INPUT, +0.3 V DIFFERENTIAL FOR SIX SAMPLES, THEN -0.3 V
+vsource_p source_p 0 pwl(0 0 {t_ramp} 0.75 {t_step} 0.75 {t_step+100p} 0.45)
+vsource_n source_n 0 pwl(0 0 {t_ramp} 0.45 {t_step} 0.45 {t_step+100p} 0.75)
 
 * FOUR CHANNELS, WAKE STEPS HELD DONE
 * Each has its own 50 ohm clock and input resistors, 20 uA bias, 20 fF SAR load on each
 * plate and the sequencer's clock load.
-ibias0 0 ibias0 20u
+ibias0 0 ibias0 pwl(0 0 {t_ramp} 20u)
 rclock0 clock_source clk0 50
 rsource_p0 source_p in_p0 50
 rsource_n0 source_n in_n0 50
@@ -38,7 +41,7 @@ xdut0 vdd 0 in_p0 in_n0 clk0 ibias0 pd trim2 trim1 trim0 vdd vdd vdd clk_gated
 csar_p0 sample_p0 0 20f
 csar_n0 sample_n0 0 20f
 
-ibias1 0 ibias1 20u
+ibias1 0 ibias1 pwl(0 0 {t_ramp} 20u)
 rclock1 clock_source clk1 50
 rsource_p1 source_p in_p1 50
 rsource_n1 source_n in_n1 50
@@ -48,7 +51,7 @@ xsequencer_load1 clk_gated1 vdd 0 sequencer_clock_load
 csar_p1 sample_p1 0 20f
 csar_n1 sample_n1 0 20f
 
-ibias2 0 ibias2 20u
+ibias2 0 ibias2 pwl(0 0 {t_ramp} 20u)
 rclock2 clock_source clk2 50
 rsource_p2 source_p in_p2 50
 rsource_n2 source_n in_n2 50
@@ -58,7 +61,7 @@ xsequencer_load2 clk_gated2 vdd 0 sequencer_clock_load
 csar_p2 sample_p2 0 20f
 csar_n2 sample_n2 0 20f
 
-ibias3 0 ibias3 20u
+ibias3 0 ibias3 pwl(0 0 {t_ramp} 20u)
 rclock3 clock_source clk3 50
 rsource_p3 source_p in_p3 50
 rsource_n3 source_n in_n3 50

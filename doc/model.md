@@ -1,0 +1,63 @@
+# Channel model
+
+bluewell/model.py computes the held samples of one channel from the tracking equation of the
+switch pair, with every parameter taken from block simulations of the same corner. It gives the
+records that are too long for the transistors: the single-channel SNDR over 8192 samples and four
+channels interleaved. The model bench (bluewell/model_bench.py) runs the block simulations through
+signoff's header and netlist, with the core extracted, writes the parameters to
+model_parameters.json in its run folder, reads them back and prints the figures. Nothing is cached
+or shared with another bench.
+
+## Equations
+
+Each side is a source of 50 ohm, the switch pair and the plate. Over the track phase before each
+sampling instant
+
+    C(v) dv/dt = (vs(t) - v) / (Rs + R(v, Vgs(t)))
+
+is integrated (RK4, 5 ps steps) from the plate level that the SAR left behind after the sample
+before. The held difference is then
+
+    held = (v_p - v_n) + e(held),    e = a0 + a1 x + a2 x^2 + a3 x^3
+
+and each channel of an interleaved set scales and shifts it by its own gain and offset. Noise and
+jitter are added only to the long records.
+
+| Term | Model | Parameter source |
+|---|---|---|
+| R(v, Vgs) | NMOS and PMOS in parallel, 1/R interpolated in a table of 31 input levels by 51 gate drives | switch deck: DC sweeps of the core at +-50 uA into the plate, well and vcm at the channel's levels |
+| Vgs(t) | mean rise over the track phase times a final value a + b (v - 0.6) | track deck: gate_p - in_p and gate_n - in_n of the awake channel |
+| gate alternation | a and b fitted apart after the SAR's 0.4 V and 0.8 V references | track deck, 17 samples at five DC levels |
+| plate start | a + b (previous sample - 0.6), after each reference | track deck, plate at the track phase's rise |
+| C(v) | plate capacitance with both switches open, at 13 levels | switch deck, AC at 111.3 MHz |
+| e(x) | charge injection and bottom-plate sharing: held less input at DC, less the tracking model's own residual | track deck |
+| kT/C noise | held difference noise, Gaussian | the noise deck (.noise in the track state, an estimate) |
+| jitter | each node's noise on the bottom phase's path over its slew, in quadrature, Gaussian | clock_noise deck (.noise in the state before the fall, slews from a transient; an estimate) |
+| gain and offset spread | each channel's gain and offset against the four's mean | channels deck: four channels of one mismatch sample at +-0.3 V DC, in mismatch runs only |
+
+The image about half the clock rate (bin 7 of 128 at 57 cycles), which sets SFDR on the
+transistors (doc/sfdr_breakdown.md), comes out of the equation through the gate alternation: the
+final Vgs differs by a few millivolts after each reference, so R alternates, and the tracking
+current C dv/dt through it alternates with the samples.
+
+## Figures
+
+| Figure | Record |
+|---|---|
+| model.sfdr_db | 57 cycles in 128, 0.8 Vpp differential, no noise or jitter, as the sfdr bench |
+| model.sndr_single_db | 3649 cycles in 8192, with kT/C noise and jitter, seed 20261223 |
+| model.sndr_interleaved_db | four channels at 1 GS/s, 911 cycles in 8192, zero skew, gain and offset of the run's mismatch sample |
+
+In corner runs, which have no mismatch, the four channels are equal and the interleaved figure is
+the single channel's. model_check runs the sfdr bench and the model's block simulations at tt in one
+command and prints the difference of the two SFDR figures.
+
+## What the model leaves out
+
+- The input node's own capacitance and the kick of the plate's charge back into it at the start
+  of each track phase. The plate start carries the plate's level but not the kick's effect on the
+  bootstrap, except through the measured gate alternation.
+- Charge injection that depends on the signal's slope at the sampling instant. The held error is
+  measured at DC only.
+- Skew between channels, and any bandwidth mismatch between them: each channel of the interleaved
+  record runs the same tracking equation.
