@@ -25,9 +25,9 @@ Findings on the plan
      - blocks
      - One static gate, clk AND NOT pd, at the clock pin feeds both the sequencer and
        clock_gen. No clock-gating cell, because its latch still toggles.
-     - channel bench, idd_pd_ua at ff_hot. The planted fault that feeds the raw clock
-       to the sequencer is not built yet.
-     - bench yes, fault no
+     - channel bench, idd_pd_ua at ff_hot, and the planted fault sequencer_raw_clock,
+       which fails the powerdown bench's current row.
+     - yes
    * - D2
      - A plate left floating near 0.8 V while asleep is lifted to about 1.06 V when vcm
        comes up, while the well falls to 0.55 V, which forward-biases the switch PMOS
@@ -101,9 +101,10 @@ Findings on the plan
      - check incomplete
      - The core gets a configuration of kind analog once drawn. well_floor runs at both
        supply ends. ``make crossings`` covers the other crossings.
-     - well_bias bench at both supply ends. The analog configuration and the crossings
-       record are not built yet.
-     - partly
+     - well_bias bench at both supply ends, the analog configuration
+       signoff/bluewell_core.toml (DRC, LVS, extraction) and the crossings record
+       doc/crossings.md.
+     - yes
 
 Cases from a second reading of the plan
 ---------------------------------------
@@ -188,7 +189,7 @@ reviewed again by a reviewer given only the specification and the changed plan.
      - The instant at which a held sample is read was not defined. Read after the
        stand-in's drive it changes by about 4.8 % of the plate step.
      - check incomplete
-     - Samples are read 0.5 ns after the bottom fall, after the gate has fallen and before
+     - Samples are read 0.4 ns after the bottom fall, after the gate has fallen and before
        the stand-in acts. Both plates are driven alike.
      - bluewell/sampling.py and the stand-in's timing in the channel fixture.
      - yes
@@ -213,8 +214,9 @@ reviewed again by a reviewer given only the specification and the changed plan.
        100 C.
      - margin
      - The lowest code sits at 0.57 V at tt. The ff 1.08 V 100 C case goes to the
-       crossings run, which is not built yet.
-     - channel and sfdr benches at ff_hot.
+       crossings run (doc/crossings.md). The trim search found the low codes past 0.3 V
+       (row T4).
+     - channel and sfdr benches at ff_hot, the crossings record and the trim search.
      - partly
    * - R6
      - A stand-in run from the IP's supply would add its drivers' current to the

@@ -33,6 +33,15 @@ def rows():
     return specs
 
 
+def least_margin(row, numbers):
+    """The value nearest its limit, or furthest past it; on a two-sided row either side can be the worst."""
+    def margin(value):
+        sides = [value - row["min"]] if "min" in row else []
+        sides += [row["max"] - value] if "max" in row else []
+        return min(sides) if sides else -value
+    return min(numbers, key=margin)
+
+
 def measured(run):
     """Each row with its worst value at every corner, its result and where its figures come from."""
     values = {}
@@ -55,13 +64,15 @@ def measured(run):
             bench = row["figure"].split(".")[0]
             sources |= {"RTL" if bench == "sequencer" else
                         "routed layout (OpenROAD flow)" if bench == "sequencer_flow" else
+                        "model, parameters from the extracted core" if bench == "model" else
+                        "model against the extracted core" if bench == "model_check" else
                         "extracted core, schematic elsewhere" if bench in CORE_BENCHES and source == "schematic" else source
                         for _, source in entries}
             if not entries:
                 cells.append("")
                 continue
             numbers = [value for value, _ in entries]
-            worst = min(numbers) if "min" in row and "max" not in row else max(numbers)
+            worst = least_margin(row, numbers)
             cells.append(f"{worst:.4g}")
         result = {"pass": "met", "fail": "not met"}.get(status.get(name), "")
         if row.get("stretch"):

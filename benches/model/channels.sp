@@ -6,8 +6,8 @@ bluewell_sampler model: four awake channels held at two DC inputs, one mismatch 
 .param period=4n
 .param t_ramp=2n
 .param t_clock={t_ramp+2n}
-.param t_step={t_clock+period/2+2.4n+6*period}
-.param t_end={t_clock+13*period}
+.param t_step={t_clock+period/2+2.4n+4*period}
+.param t_end={t_clock+10*period+1n}
 .csparam period={period}
 .csparam t_step={t_step}
 .csparam t_end={t_end}
@@ -25,7 +25,7 @@ vtrim1 trim1 0 {trim1*vdd}
 vtrim0 trim0 0 {trim0*vdd}
 vclock clock_source 0 pulse(0 {vdd} {t_clock} 60p 60p {period/2-60p} {period})
 
-* INPUT, +0.3 V DIFFERENTIAL FOR SIX SAMPLES, THEN -0.3 V
+* INPUT, +0.3 V DIFFERENTIAL FOR FIVE SAMPLES, THEN -0.3 V
 vsource_p source_p 0 pwl(0 0 {t_ramp} 0.75 {t_step} 0.75 {t_step+100p} 0.45)
 vsource_n source_n 0 pwl(0 0 {t_ramp} 0.45 {t_step} 0.45 {t_step+100p} 0.75)
 

@@ -258,6 +258,8 @@ CPU-minutes, two runs at a time).
 
 | Document | Contents |
 |---|---|
+| doc/datasheet.md | the datasheet: ports, operating conditions, power-up and SAR rules, results by corner, power by block and the plots |
+| doc/model.md | the channel model: its equations, where each parameter comes from, and what it leaves out |
 | doc/design_review.rst | review findings on the plan and its changes, their fixes and the runs that cover them |
 | doc/design_failures.md | design failures met so far, with cause and fix |
 | doc/crossings.md | the blocks' benches at the crossings of the sign-off corners, with every figure and run |
@@ -275,8 +277,8 @@ CPU-minutes, two runs at a time).
 | layout/ | the core's layout script |
 | flow/ | the sequencer's OpenROAD flow: configuration, SDC, tracks, routing and report hooks |
 | scripts/ | synthesis, the mapped netlist to SPICE, the trim search, crossings, the SFDR breakdown, the clock-load check, the sequencer bench, the sequencer flow and its picture, the results table and plots |
-| benches/ | ngspice decks, one bench a file, and the trim table |
-| bluewell/ | measurement code: records, FFT and SFDR, spurs, bandwidth, forward bias, bench figures, the sequencer flow's reports |
-| tests/ | pytest tests of the measurement code, the trim choice, the sequencer and its flow reports, and the planted faults |
+| benches/ | ngspice decks, one bench a file, the trim table, and the model's block decks in benches/model/ |
+| bluewell/ | measurement code: records, FFT, SFDR and SNDR, spurs, bandwidth, forward bias, bench figures, the sequencer flow's reports; the channel model and its benches |
+| tests/ | pytest tests of the measurement code, the model, the trim choice, the sequencer and its flow reports, and the planted faults |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | doc/ | design review, breakdown, trim record and attempts, crossings, design failures, plots and the layout pictures |

@@ -11,8 +11,9 @@ sequencer, synthesised to sg13g2_stdcell cells, raises ready once the channel ha
 We quote every figure with the run that made it and say whether it comes from the extracted
 core, the schematic or the model. "Extracted core" means the core (both switch sets and the
 16 + 16 unit array) simulated from its layout, extracted by Magic with wiring capacitance only,
-while every other cell stays on its schematic. The Python model is not built yet, so no figure
-here comes from it. The README's [results table](../README.md#results) carries the same run with
+while every other cell stays on its schematic. "Model" figures come from the Python model
+(doc/model.md), whose parameters come from block simulations of the extracted core at the same
+corner. The README's [results table](../README.md#results) carries the same run with
 the project's own rows as well.
 
 ## Block diagram
@@ -177,8 +178,11 @@ Notes on the rows:
 - well_bias_gain is a stretch row and is not met. The trimmed well changes SFDR by +1.1 dB at tt
   against the well tied to vdd, because the largest spur is an image of the input about half the
   clock rate, which the well does not reach (doc/sfdr_breakdown.md, doc/well_trim_attempts.md).
-- The model rows are not measured, because the model is not built.
-- The sequencer's OpenROAD rows are not measured, because its flow is not built.
+- model_agreement compares the model's SFDR with the sfdr testbench's at tt, both from one run
+  of the model_check testbench. The two stretch rows of the model are printed and gate nothing.
+- The sequencer's rows come from the stock OpenROAD flow on sg13g2_stdcell at 250 MHz, slow and
+  fast Liberty and a 5 % derate (flow/, sequencer_flow testbench), read from the flow's own
+  reports on the routed layout.
 - The offset comes from 30 fixed-seed mismatch samples at tt, with the core extracted. The
   specification asks for it on the schematic.
 - ktc_snr is an estimate from .noise in the track state at 100 C, because ngspice has no periodic
@@ -283,9 +287,20 @@ The core, 86.6 by 57.6 um, drawn by layout/core.py (`make layout`). The 16 + 16 
 a common-centroid arrangement inside a ring of dummy units, with the two switch sets mirrored about
 its axis.
 
-Two more plots will come from the Python model:
+![SFDR and SNDR against input frequency](model_sweep.png)
 
-- SFDR and SNDR of one channel against input frequency from 0 to 125 MHz, from the model, with the
-  transistor figure of the sfdr testbench at 111.3 MHz and tt marked. (model plot to follow)
-- Spectrum of four interleaved channels with the gain and offset spread of the mismatch run and
-  zero skew, from the model. (model plot to follow)
+SFDR (128 samples, no noise) and SNDR (1024 samples with the kT/C and jitter estimates) of one
+channel against input frequency at tt, from the model with its parameters from the model testbench
+at tt, RUNNAME. The open markers are the sfdr testbench's transistor figures at 111.3 MHz at each
+corner (extracted core) and the filled ones the model's at the same corners.
+
+![Four channels interleaved](interleaved_spectrum.png)
+
+Spectrum of four channels interleaved at 1 GS/s, 111.2 MHz full scale, zero skew, with the gain
+and offset of the four channels of the first mismatch sample of the model testbench, from the
+model, RUNNAME. The offset spread puts its spurs at a quarter and half of the aggregate rate.
+
+![Routed sequencer](sequencer_routed.png)
+
+The wake sequencer after the stock OpenROAD flow on sg13g2_stdcell (`make flow`, `make
+flow-picture`).
