@@ -33,8 +33,10 @@ The table comes from `signoff run signoff/bluewell_sampler.toml` in the CI run n
 that configuration the core (both switch sets and the 16 + 16 unit cap_cmim array) is simulated
 from its layout, extracted by Magic, and the other leaf cells and the sequencer from their
 netlists, so signoff marks those figures as schematic and the last column says "extracted
-core, schematic elsewhere". The model does not exist yet. Rows that are not met or not built
-stand in signoff/pending with their reasons.
+core, schematic elsewhere". The model's rows come from the Python model (doc/model.md), whose
+parameters the model bench takes from block simulations of the extracted core at the same corner,
+and the sequencer's flow rows from its routed layout. Rows that are not met or not built stand in
+signoff/pending with their reasons.
 
 <!-- results: scripts/results_table.py -->
 Figures from the CI run of commit 3f2ea4f (.ci/run in a clean clone with an empty HOME on 8 cores, 23 December 2026). Each corner shows the worst value over its conditions and samples.
