@@ -107,38 +107,38 @@ C {sg13g2_pr/rppd.sym} 300 250 0 0 {name=Rcm w=0.5u l=27.7u model=rppd body=vss 
 C {lab_pin.sym} 300 220 0 0 {name=l41 sig_type=std_logic lab=vref_cm}
 C {lab_pin.sym} 300 280 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {0.3 V at 20 uA} 340 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 250 0 0 {name=Rgap w=0.5u l=14.95u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 250 0 0 {name=Rgap w=0.5u l=33.15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 220 0 0 {name=l43 sig_type=std_logic lab=tap0}
 C {lab_pin.sym} 600 280 0 0 {name=l44 sig_type=std_logic lab=vref_cm}
-T {0.15 V to the lowest tap} 640 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 250 0 0 {name=Rstep0 w=0.5u l=4.92u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.34 V to tap0, highest that keeps the supply shift at ss_hot} 640 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 250 0 0 {name=Rstep0 w=0.5u l=2.32u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 220 0 0 {name=l45 sig_type=std_logic lab=tap1}
 C {lab_pin.sym} 900 280 0 0 {name=l46 sig_type=std_logic lab=tap0}
-T {50 mV step} 940 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 250 0 0 {name=Rstep1 w=0.5u l=4.92u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {25 mV step} 940 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 250 0 0 {name=Rstep1 w=0.5u l=2.32u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 220 0 0 {name=l47 sig_type=std_logic lab=tap2}
 C {lab_pin.sym} 1200 280 0 0 {name=l48 sig_type=std_logic lab=tap1}
-T {50 mV step} 1240 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 250 0 0 {name=Rstep2 w=0.5u l=4.92u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {25 mV step} 1240 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 250 0 0 {name=Rstep2 w=0.5u l=2.32u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 220 0 0 {name=l49 sig_type=std_logic lab=tap3}
 C {lab_pin.sym} 1500 280 0 0 {name=l50 sig_type=std_logic lab=tap2}
-T {50 mV step} 1540 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 250 0 0 {name=Rstep3 w=0.5u l=4.92u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {25 mV step} 1540 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 250 0 0 {name=Rstep3 w=0.5u l=2.32u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 220 0 0 {name=l51 sig_type=std_logic lab=tap4}
 C {lab_pin.sym} 1800 280 0 0 {name=l52 sig_type=std_logic lab=tap3}
-T {50 mV step} 1840 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 250 0 0 {name=Rstep4 w=0.5u l=4.92u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {25 mV step} 1840 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 250 0 0 {name=Rstep4 w=0.5u l=2.32u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 220 0 0 {name=l53 sig_type=std_logic lab=tap5}
 C {lab_pin.sym} 2100 280 0 0 {name=l54 sig_type=std_logic lab=tap4}
-T {50 mV step} 2140 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 250 0 0 {name=Rstep5 w=0.5u l=4.92u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {25 mV step} 2140 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 250 0 0 {name=Rstep5 w=0.5u l=2.32u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 220 0 0 {name=l55 sig_type=std_logic lab=tap6}
 C {lab_pin.sym} 2400 280 0 0 {name=l56 sig_type=std_logic lab=tap5}
-T {50 mV step} 2440 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=Rstep6 w=0.5u l=4.92u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {25 mV step} 2440 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=Rstep6 w=0.5u l=2.32u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 470 0 0 {name=l57 sig_type=std_logic lab=tap7}
 C {lab_pin.sym} 0 530 0 0 {name=l58 sig_type=std_logic lab=tap6}
-T {50 mV step} 40 440 0 0 0.2 0.2 {}
+T {25 mV step} 40 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 300 500 0 0 {name=Cstring model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 300 470 0 0 {name=l59 sig_type=std_logic lab=tap7}
 C {lab_pin.sym} 300 530 0 0 {name=l60 sig_type=std_logic lab=vss}
@@ -381,10 +381,10 @@ C {lab_pin.sym} 1520 1500 0 0 {name=l216 sig_type=std_logic lab=well}
 T {10 uA, short for low Cgs} 1540 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1500 0 0 {name=MNcascode l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1470 0 0 {name=l217 sig_type=std_logic lab=gate_drive}
-C {lab_pin.sym} 1780 1500 2 0 {name=l218 sig_type=std_logic lab=tap5}
+C {lab_pin.sym} 1780 1500 2 0 {name=l218 sig_type=std_logic lab=tap3}
 C {lab_pin.sym} 1820 1530 0 0 {name=l219 sig_type=std_logic lab=fold}
 C {lab_pin.sym} 1820 1500 0 0 {name=l220 sig_type=std_logic lab=vss}
-T {holds fold near 0.4 V} 1840 1440 0 0 0.2 0.2 {}
+T {holds fold near 0.4 V, tap3 at the old tap5 level} 1840 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1750 0 0 {name=MPoutput l=0.25u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1780 0 0 {name=l229 sig_type=std_logic lab=well}
 C {lab_pin.sym} -20 1750 2 0 {name=l230 sig_type=std_logic lab=gate_drive}

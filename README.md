@@ -223,7 +223,7 @@ the tap alone, which leaves each PMOS in its own PCell's floating well, and must
 
 ## The well trim
 
-The trim word selects one of eight taps of the well buffer, 0.56 V to 0.90 V at tt. SFDR at
+The trim word selects one of eight taps of the well buffer, 0.73 V to 0.90 V at tt. SFDR at
 111.3 MHz is set by the image of the input about half the clock rate, which comes from the
 bootstrap's gate drive alternating with the plate level that the SAR leaves behind, and the
 well moves SFDR by less than 2 dB (doc/sfdr_breakdown.md, schematic runs at tt and ss_cold).
