@@ -24,6 +24,8 @@ FORWARD_LIMIT_V = 0.25
 FLOOR_RUN = "ss_cold_temp_0.0_vdd_1.08"
 FLOOR_EDITS = (("reltol=1e-4", "reltol=5e-5"),
                ("tran 10p $&t_end 0 25p", "tran 10p $&t_end 0 12.5p"))
+SIGNOFF_JOBS = os.environ.get("TRIM_SIGNOFF_JOBS", "4")
+PLAIN_JOBS = int(os.environ.get("TRIM_PLAIN_JOBS", "4"))
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|inf)\s*$")
 
 CONFIG = """include = "signoff/bluewell_sampler.limits.toml"
@@ -83,7 +85,7 @@ def run_signoff(simulate, quick=False):
         corners = ",".join(SIGNOFF_CORNERS.values())
         temps = ",".join(str(t) for t in TEMPERATURES)
         supplies = ",".join(str(v) for v in SUPPLIES)
-        command = ["signoff", "sim", str(config.relative_to(ROOT)), "sampler_spur", "-j", "4", "--corner", corners,
+        command = ["signoff", "sim", str(config.relative_to(ROOT)), "sampler_spur", "-j", SIGNOFF_JOBS, "--corner", corners,
                    "--out", str(out.relative_to(ROOT))]
         if not quick:
             command[-2:-2] = ["--at", f"temp={temps}", "--at", f"vdd={supplies}"]
@@ -356,7 +358,7 @@ def main():
         return run_floor()
     plain = [] if quick else [(process, temp, vdd) for process in PLAIN_PROCESSES for temp in TEMPERATURES for vdd in SUPPLIES]
     plain_only = "--plain-only" in sys.argv[1:]
-    with ThreadPoolExecutor(max_workers=8 if plain_only else 4) as pool:
+    with ThreadPoolExecutor(max_workers=8 if plain_only else PLAIN_JOBS) as pool:
         pending = [pool.submit(run_plain, *point, simulate) for point in plain]
         runs = run_signoff(simulate and not plain_only, quick)
         runs += [future.result() for future in pending]
