@@ -381,12 +381,16 @@ below.
      - Code 0 lies about 20 mV above the 0.5 V floor, and a lower well with a 0.8 V plate
        would forward-bias the PMOS junctions by more than 0.3 V.
      - requirement at risk
-     - The well_floor row holds code 0 to 0.5 V at every corner and both supply ends, and
-       the record gives the forward bias and the well of every code and run. That record
-       shows the case: codes 0 to 4 pass 0.3 V, up to 0.529 V at code 0 (ff, 0 C, 1.32 V),
-       while the chosen code 7 stays at 0.218 V or below. Raising the lower taps is not
-       done, and the case stands in the pending list (trim_low_codes).
-     - well_floor row, doc/trim_record.md, pending row trim_low_codes.
+     - The well_floor row holds code 0 to 0.5 V at every corner and both supply ends. With
+       50 mV steps codes 0 to 4 passed 0.3 V, up to 0.529 V at code 0 (ff, 0 C, 1.32 V). The
+       steps are now 25 mV with tap7 unchanged, which lifts the well at code 0 to 0.729 V at
+       tt. The row well_supply_shift reads 23.5 mV at ss_hot with this string and stops the
+       taps there, because the string's current grows with the supply. In the trim search's
+       runs with this string code 0 reaches 0.375 V (ff, 0 C, 1.08 V) and codes 0 to 3 pass
+       0.3 V there, while the chosen code 7 stays at 0.218 V. The case stands in the pending
+       list (trim_low_codes).
+     - well_bias bench (rows well_floor and well_supply_shift), sampler_spur runs of
+       ``make trim``, doc/design_failures.md, pending row trim_low_codes.
      - partly
    * - T5
      - The stand-in SAR starts 0.10 ns after the held read at ss_cold and ends 0.06 ns

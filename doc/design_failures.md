@@ -178,8 +178,47 @@ falling edge, which still ends 60 ps before the bottom phase rises at ff_hot.
 ## well trim: low codes forward-bias the PMOS junctions
 The trim search's sampler_spur runs measure the plates and inputs against the well at every
 code. With the stand-in SAR driving a plate to 0.8 V and the bottom phase's rise kicking it
-further, the plate stands up to 0.529 V above the well at code 0 (ff, 0 C, 1.32 V), and codes 0
-to 4 pass the 0.3 V limit at one or more of the 20 runs. The well_floor row only holds the taps
-above 0.5 V, which is not enough for a plate that reaches about 1.05 V. The search takes code 7
-at every process, where the largest forward bias is 0.218 V, so no sign-off figure misses.
-The fix is to raise the lower taps of the rppd string, which is not made yet.
+further, the plate reaches about 1.05 V. With 50 mV steps the well at code 0 sat at 0.51 to
+0.56 V, so the plate stood up to 0.529 V above it (ff, 0 C, 1.32 V), and codes 0 to 4 passed the
+0.3 V limit at one or more of the 20 runs (trim search of commit 3f2ea4f, schematic). The
+well_floor row only holds the taps above 0.5 V, which is not enough for such a plate.
+
+The steps are now 25 mV (Rstep 2.32 um in place of 4.92 um) and Rgap takes up the rest (33.15 um
+in place of 14.95 um). The string keeps its 20 uA, Rcm and its total resistance, so vref_cm, tap7
+and the well at code 7, the chosen code, do not move. The fold cascode's gate moves from tap5 to
+tap3, which sits at the old tap5 level, so the fold node stays where the supply shift fix above
+put it. In the well_bias bench (`signoff sim` at tt, ss_cold, ss_hot and ff_hot, schematic) the
+well at code 0 and 1.2 V rises from 0.558 to 0.729 V at tt, code 7 still reads 0.901 V, the
+lowest well over the codes is 0.690 V (ff_hot, 1.08 V) and the supply shift is 13.5, 18.1, 23.5
+and 11.5 mV.
+
+The supply shift sets how far the taps can rise. The string's current grows by about 3 % from
+1.08 to 1.32 V at ss_hot, about 1.4 % of it from bias_gen and the rest from MPstring, which is
+left with about 0.12 V at 1.08 V. Every tap moves in proportion to its level, and the row
+well_supply_shift reads code 0, so its figure grows with tap0. A string with 3 mV steps, which
+would hold every code within 0.25 V at ff, gives 29 mV at ss_hot in DC operating points of the
+cell with bias_gen and a 20 uA bias (schematic, ss MOS, wcs resistors, 100 C), against 25 mV
+allowed. In the same runs the well at code 7 moves by 30 mV, which the row does not see. Closing
+the case needs a string current that holds at 1.08 V, and that moves code 7.
+
+The trim search was rerun with this string (`make trim`, schematic) and stopped after 11 of its
+20 runs. The tt runs, three of the four ss runs and the four sf runs finished. The ss run at
+100 C and 1.32 V, the ff runs and the fs runs did not, so the search chose no code and
+doc/trim_record.md still holds the runs of the old string. The ff run at 0 C and 1.08 V, where
+the old string was worst, was made on its own with the search's configuration. In every
+finished run code 7 reads the same forward bias as before within 3 mV. Forward bias in V:
+
+| Run | Well, code 0 (V) | Code 0 | Code 3 | Code 7 | Code 0, old string | Codes past 0.3 V |
+|---|---|---|---|---|---|---|
+| ss_cold_temp_0.0_vdd_1.08 | 0.765 | 0.262 | 0.186 | 0.083 | 0.431 | none |
+| ss_cold_temp_0.0_vdd_1.32 | 0.783 | 0.235 | 0.156 | 0.049 | 0.422 | none |
+| ss_cold_temp_100.0_vdd_1.08 | 0.793 | 0.219 | 0.139 | 0.039 | 0.404 | none |
+| tt_temp_0.0_vdd_1.08 | 0.714 | 0.321 | 0.250 | 0.153 | 0.488 | 0 |
+| tt_temp_0.0_vdd_1.32 | 0.727 | 0.313 | 0.238 | 0.139 | 0.485 | 0 |
+| tt_temp_100.0_vdd_1.08 | 0.745 | 0.269 | 0.195 | 0.097 | 0.442 | none |
+| tt_temp_100.0_vdd_1.32 | 0.760 | 0.264 | 0.188 | 0.087 | 0.441 | none |
+| ff_hot_temp_0.0_vdd_1.08 | 0.659 | 0.375 | 0.308 | 0.218 | 0.528 | 0 to 3 |
+| sf_temp_0_vdd_1.08 | 0.712 | 0.337 | 0.265 | 0.168 | 0.506 | 0 to 1 |
+| sf_temp_0_vdd_1.32 | 0.726 | 0.328 | 0.253 | 0.153 | 0.503 | 0 to 1 |
+| sf_temp_100_vdd_1.08 | 0.743 | 0.283 | 0.209 | 0.110 | 0.458 | none |
+| sf_temp_100_vdd_1.32 | 0.758 | 0.278 | 0.202 | 0.101 | 0.456 | none |
