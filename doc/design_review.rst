@@ -292,7 +292,7 @@ changed plan (C5 to C7).
        transistors.
      - check incomplete
      - ``make crossings`` runs each block's shortest bench there. The well follower's fold
-       cascode moved to tap5, which brought the supply shift with ff MOS and wcs passives
+       cascode moved to tap5 (now tap3, at the same level), which brought the supply shift with ff MOS and wcs passives
        from 44 to 21 mV. The bottom lead leaves its window at the crossings and stays open.
      - doc/crossings.md, project row clock_bottom_lead_supply (pending).
      - yes

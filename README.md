@@ -234,7 +234,11 @@ harmonic of the awake sampler's held samples, with the image left out, at tt, ss
 fs, each at both temperature and supply ends. Halving the solver's tolerances moves a code's
 harmonic by up to 8.7 dB at ss_cold, more than the codes differ, so the search takes the
 highest code within that resolution, code 7 at every process, which also leaves the most
-margin against forward bias (doc/trim_record.md). With this switch pair (34 um NMOS, 4 um
+margin against forward bias (doc/trim_record.md, run with the earlier 50 mV steps). The steps
+are now 25 mV with code 7 unchanged, and a partial rerun of the search with them (11 of 20
+runs and one ff run, doc/design_failures.md) left code 7 within 3 mV of its old forward bias
+and lowered code 0's from 0.528 to 0.375 V, still above 0.3 V at ff, 0 C and 1.08 V (pending
+row trim_low_codes). With this switch pair (34 um NMOS, 4 um
 PMOS) the trim has no effect that the benches resolve. Two attempts with a wider PMOS gained
 at most 2.1 dB over the well at vdd and lost SFDR (doc/well_trim_attempts.md), so the stretch
 row well_bias_gain stays printed as not met. Its fix needs the bootstrap's charge loss at track

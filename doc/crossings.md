@@ -118,8 +118,9 @@ At ff MOS with wcs resistors the well at code 0 moved by 26 mV (0 C) and 44 mV (
 1.32 V. The folding cascode of the well follower took its gate from tap7, which sits highest with
 wcs resistors while its Vgs is lowest at ff and hot, so the fold node rose to 0.55 to 0.62 V. The
 follower's input device, with its source on the well at 0.63 V, kept 50 to 80 mV across it and
-worked in triode, so the well followed the supply. The cascode gate is now tap5, which puts the fold
-node near the 0.4 V that the cell was drawn for (xschem/well_bias.sch, commit e93e8e8).
+worked in triode, so the well followed the supply. The cascode gate was moved to tap5, which puts the
+fold node near the 0.4 V that the cell was drawn for (xschem/well_bias.sch, commit e93e8e8). With the
+25 mV trim steps of commit aa2aa12 that level is tap3. The figures below come from the old string.
 
 | Figure | Run | Before | After |
 |---|---|---|---|

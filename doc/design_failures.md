@@ -148,8 +148,8 @@ At ff MOS with wcs resistors the well at code 0 moved by 26 mV (0 C) and 44 mV (
 to 1.32 V, against 25 mV allowed. The folding cascode took its gate from tap7, which sits highest
 with wcs resistors, while its Vgs is lowest at ff and hot, so the fold node rose to 0.55 to 0.62 V.
 The follower's input device, whose source is the well at 0.63 V, was left with 50 to 80 mV across
-it and worked in triode, so the well followed the fold node and the supply. The cascode gate is now
-tap5, which sets the fold node near the 0.4 V that the cell was drawn for. The shift is 21 mV at
+it and worked in triode, so the well followed the fold node and the supply. The cascode gate was
+moved to tap5 (tap3 of the later 25 mV string, at the same level), which sets the fold node near the 0.4 V that the cell was drawn for. The shift is 21 mV at
 ff with wcs resistors and 100 C and 15 mV at ss_hot (was 22 mV), the loop gain at ss rose from 24 to
 39 dB, and the lowest well fell by up to 16 mV (0.533 V at ff_hot and 1.08 V).
 

@@ -150,7 +150,7 @@ junction areas at a time, each junction's share. Values at 111.3 MHz, tt.
 |---|---|---|---|---|
 | in_p | NMOS n+ to p-substrate | 5.63 | 5.09 | -1.35 |
 | in_p | PMOS p+ to n-well, well 0.905 V (code 7) | 1.15 | 1.32 | +0.42 |
-| in_p | PMOS p+ to n-well, well 0.56 V (code 0) | 1.29 | 1.61 | +0.80 |
+| in_p | PMOS p+ to n-well, well 0.56 V (code 0 of the old 50 mV string) | 1.29 | 1.61 | +0.80 |
 | in_p | PMOS p+ to n-well, well at vdd | 1.07 | 1.19 | +0.30 |
 | in_p | whole node, code 7 | 37.86 | 36.62 | -3.1 |
 | sample_p | NMOS n+ to p-substrate | 6.67 | 6.04 | -1.6 |
