@@ -247,8 +247,9 @@ start made independent of the plate's previous level first.
 ## Open items
 
 signoff/pending lists every row and part that is not met or not built, with its reason.
-In short: the Python model with its agreement row and the planted circuit fault that must move
-a model figure, and the datasheet.
+The trim codes 0 to 3 still forward-bias the PMOS junctions past 0.3 V at ff and 0 C (up to
+0.375 V at code 0), and a DC deck outside the benches moves the well at the chosen code by about
+30 mV over the supply range at ss_hot, which no row reads yet.
 The bottom lead of clock_gen leaves its 80 to 150 ps window where gate and RC delays part (ss at
 1.32 V, ff at 1.08 V, fs at 1.08 V and 100 C, MOS against passives), which the project row
 clock_bottom_lead_supply and the pending list carry. The analog configuration's bandwidth row is
