@@ -39,55 +39,63 @@ and the sequencer's flow rows from its routed layout. Rows that are not met or n
 signoff/pending with their reasons.
 
 <!-- results: scripts/results_table.py -->
-Figures from the CI run of commit 3f2ea4f (.ci/run in a clean clone with an empty HOME on 8 cores, 23 December 2026). Each corner shows the worst value over its conditions and samples.
+Figures from the CI run of commit aa2aa12 (.ci/run in a clean clone with an empty HOME on 8 cores, 23 December 2026). Each corner shows the worst value over its conditions and samples.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Result | From |
 |---|---|---|---|---|---|---|---|---|
 | function_tt | ≤ 8 | mV | 4.768 |  |  |  | met | extracted core, schematic elsewhere |
 | function | ≤ 8 | mV | 4.768 | 5.746 | 5.799 | 5.224 | met | extracted core, schematic elsewhere |
-| sfdr | ≥ 54 | dB | 74.69 | 72.56 | 72.82 | 84.95 | met | extracted core, schematic elsewhere |
-| bandwidth | ≥ 600 | MHz |  | 723.8 | 706.9 |  | met | extracted core, schematic elsewhere |
-| offset | ≤ 1.5 | mV | 0.08337 |  |  |  | met | extracted core, schematic elsewhere |
+| sfdr | ≥ 54 | dB | 73.89 | 71.72 | 74.28 | 83.79 | met | extracted core, schematic elsewhere |
+| bandwidth | ≥ 600 | MHz |  | 722.6 | 706 |  | met | extracted core, schematic elsewhere |
+| offset | ≤ 1.5 | mV | 0.08343 |  |  |  | met | extracted core, schematic elsewhere |
 | ktc_snr | ≥ 66 | dB | 68.97 | 69.33 | 69.33 | 68.56 | met | extracted core, schematic elsewhere |
 | ready_time | ≤ 128 | cycles | 72 | 72 | 72 | 72 | met | extracted core, schematic elsewhere |
-| first_sample | ≤ 0.5 | mV | 0.05154 | 0.1836 | 0.08023 | 0.05411 | met | extracted core, schematic elsewhere |
+| first_sample | ≤ 0.5 | mV | 0.05161 | 0.1838 | 0.08027 | 0.05416 | met | extracted core, schematic elsewhere |
 | no_early_sample | ≤ 0 | samples | 0 | 0 | 0 | 0 | met | extracted core, schematic elsewhere |
-| forward_bias_wakeup | ≤ 0.3 | V | 0.1052 | 0.1162 | 0.07098 | 0.09652 | met | extracted core, schematic elsewhere |
-| forward_bias_signal | ≤ 0.3 | V | 0.08735 | 0.08844 | 0.07137 | 0.1039 | met | extracted core, schematic elsewhere |
-| well_in_powerdown | ≤ 5 | mV | 0.004957 | 0.01273 | 0.0002756 | 0.04152 | met | extracted core, schematic elsewhere |
+| forward_bias_wakeup | ≤ 0.3 | V | 0.1052 | 0.1162 | 0.07098 | 0.09645 | met | extracted core, schematic elsewhere |
+| forward_bias_signal | ≤ 0.3 | V | 0.08734 | 0.08844 | 0.07137 | 0.1039 | met | extracted core, schematic elsewhere |
+| well_in_powerdown | ≤ 5 | mV | 0.005206 | 0.01225 | 0.0008036 | 0.04176 | met | extracted core, schematic elsewhere |
 | bootstrap_startup | ≥ 99 | % | 99.98 | 99.8 | 99.75 | 100 | met | extracted core, schematic elsewhere |
 | power | ≤ 2 | mW | 0.6377 |  |  |  | met | extracted core, schematic elsewhere |
-| powerdown_current | ≤ 5 | uA |  |  |  | 3.772 | met | extracted core, schematic elsewhere |
-| well_floor | ≥ 0.5 | V | 0.5539 | 0.5974 | 0.6088 | 0.5327 | met | schematic |
-| cm_buffer_stability | ≥ 60 | deg | 85.22 | 84.81 | 87.02 | 89.71 | met | extracted core, schematic elsewhere |
-| well_buffer_stability | ≥ 45 | deg | 70.49 | 71.62 | 70.89 | 68.08 | met | extracted core, schematic elsewhere |
-| well_bias_gain | ≥ 6 | dB | 1.116 |  |  |  | missed on the schematic (stretch) | extracted core, schematic elsewhere |
-| model_agreement | ≤ 3 | dB |  |  |  |  | not measured | not run |
-| model_sndr_single | none | dB |  |  |  |  | not measured (stretch) | not run |
-| model_sndr_interleaved | none | dB |  |  |  |  | not measured (stretch) | not run |
+| powerdown_current | ≤ 5 | uA |  |  |  | 3.775 | met | extracted core, schematic elsewhere |
+| well_floor | ≥ 0.5 | V | 0.7218 | 0.7655 | 0.7934 | 0.6896 | met | schematic |
+| cm_buffer_stability | ≥ 60 | deg | 84.44 | 84.38 | 86.65 | 89.29 | met | extracted core, schematic elsewhere |
+| well_buffer_stability | ≥ 45 | deg | 70.6 | 72.19 | 71.68 | 68.43 | met | extracted core, schematic elsewhere |
+| well_bias_gain | ≥ 6 | dB | 0.1171 |  |  |  | missed on the schematic (stretch) | extracted core, schematic elsewhere |
+| model_agreement | ≤ 3 | dB | 0.4577 |  |  |  | met | model against the extracted core |
+| model_sndr_single | none | dB | 67.89 | 65.74 | 65.59 | 67.97 | measured on the schematic (stretch) | model, parameters from the extracted core |
+| model_sndr_interleaved | none | dB | 65.36 |  |  |  | measured on the schematic (stretch) | model, parameters from the extracted core |
 | sequencer_bench | ≤ 0 | failures | 0 |  |  |  | met | RTL |
 | sequencer_reset | ≤ 0 | outputs | 0 |  |  |  | met | RTL |
-| sequencer_route | ≤ 0 | violations |  |  |  |  | not measured | not run |
-| sequencer_setup | ≥ 0 | ns |  |  |  |  | not measured | not run |
-| sequencer_hold | ≥ 0 | ns |  |  |  |  | not measured | not run |
-| well_supply_shift | ≤ 25 | mV | 8.515 | -0.845 | 14.85 | 9.057 | met | schematic |
+| sequencer_route | ≤ 0 | violations | 0 |  |  |  | met | routed layout (OpenROAD flow) |
+| sequencer_setup | ≥ 0 | ns | 2.242 |  |  |  | met | routed layout (OpenROAD flow) |
+| sequencer_hold | ≥ 0 | ns | 0.1258 |  |  |  | met | routed layout (OpenROAD flow) |
+| well_supply_shift | ≥ -25 and ≤ 25 | mV | 13.53 | 18.06 | 23.48 | 11.49 | met | schematic |
 | powerdown_current_asleep | ≤ 5 | uA |  |  |  | 3.997 | met | extracted core, schematic elsewhere |
 | clock_nonoverlap | ≥ 100 | ps | 187.7 | 302.6 | 298.2 | 131.8 | met | schematic |
 | clock_bottom_lead | ≥ 80 and ≤ 150 | ps | 116.9 | 126.5 | 94.42 | 99.24 | met | schematic |
-| clock_bottom_lead_supply | ≥ 80 and ≤ 150 | ps |  | 158.2 |  | 99.24 | not met | schematic |
+| clock_bottom_lead_supply | ≥ 80 and ≤ 150 | ps |  | 158.2 |  | 69.38 | not met | schematic |
 | clock_track | ≥ 1.75 | ns | 1.986 | 1.813 | 1.823 | 2.034 | met | schematic |
-| stand_in_read_margin | ≥ 50 | ps | 707.2 | 113.1 | 125.6 | 981.2 | met | extracted core, schematic elsewhere |
-| stand_in_release_margin | ≥ 50 | ps | 491.4 | 1207 | 1154 | 141.3 | met | extracted core, schematic elsewhere |
+| stand_in_read_margin | ≥ 50 | ps | 707.2 | 113.1 | 125.2 | 981.1 | met | extracted core, schematic elsewhere |
+| stand_in_release_margin | ≥ 50 | ps | 491.3 | 1207 | 1154 | 141.4 | met | extracted core, schematic elsewhere |
+| model_sfdr | ≥ 54 | dB | 73.43 | 69.08 | 69.59 | 80.56 | met | model, parameters from the extracted core |
 <!-- end of results -->
 
 The stretch row well_bias_gain is not met: against the same channel with its well tied to
-vdd, the trimmed well changes SFDR by +1.1 dB at tt, because the well does not reach the image
+vdd, the trimmed well changes SFDR by +0.1 dB at tt, because the well does not reach the image
 that sets SFDR (see The well trim below). In the analog configuration of the same run, the core
 passes DRC with no violation, LVS with 38 devices and 14 ports matched, and extraction with
-194 fF of wiring, and its bandwidth row reads 722.1 MHz at ss_cold and 707.5 MHz at ss_hot with
-the core extracted. Two figures have no row. In the same run a full-scale step between two
-samples leaves at most 1.27 mV at the bottom fall (step_residue_mv, ss_cold), and the well at
-ready lies within 0.64 mV of its value 64 cycles later (well_settle_mv, ss_cold).
+194 fF of wiring (layout unchanged since the CI run of commit 3f2ea4f, which printed the
+device count and the capacitance), and its bandwidth row reads 722.6 MHz at ss_cold and 705.1 MHz
+at ss_hot with the core extracted. Two figures have no row. In the same run a full-scale step between two
+samples leaves at most 1.27 mV at the bottom fall (step_residue_mv, ss_cold), and the well at ready lies within 0.62 mV of its value 64 cycles later (well_settle_mv, ss_cold).
+
+The model (doc/model.md) reads 73.4 dB SFDR at tt against the transistors' 73.9 dB in the same
+model_check run, and 69.1 dB at ss_cold, its worst corner, against 71.7 dB on the transistors.
+Four planted faults pass: a ready edge one cycle early in the sequencer (logic), the sequencer
+clocked from the raw clock pin (circuit, powerdown current), the bootstrap capacitor drawn at a
+quarter of its area (circuit, model_sfdr falls to 8.8 to 46.5 dB over the corners) and a PMOS
+outside the shared well (layout, LVS).
 
 ![Spectrum of the held samples at tt](doc/sfdr_spectrum_tt.png)
 
@@ -117,30 +125,34 @@ Two commands do all set-up on a fresh machine:
 
 ## Run time
 
-Each run is one ngspice process on one thread. The times below are wall times of single runs
-inside the CI run of commit 3f2ea4f (.ci/run in a clean clone with an empty HOME, both
-configurations at once, ten runs at a time on 8 cores), read from the file times of each run's
-folder. With ten runs on eight cores they stand up to a quarter above each run's CPU time.
+Each run is one ngspice process on one thread, except where a command bench starts two. The
+times below are wall times of single runs inside the CI run of commit aa2aa12 (.ci/run in a
+clean clone with an empty HOME, both configurations at once on 8 cores), read from the file
+times of each run's folder, so they stand somewhat above each run's CPU time.
 
 | Bench | Runs in sign-off | tt (min) | ss_hot (min) | All runs (min) |
 |---|---|---|---|---|
-| channel | 4 corners, real sequencer | 25.2 | 24.5 | 99.6 |
-| sfdr | 4 corners, sequencer outputs driven | 20.4 | 17.1 | 77.0 |
-| offset | 30 mismatch samples at tt | 2.4 to 3.1 each | not run | 82.9 |
-| well_gain | tt, two sfdr decks as two processes | 17.1 for both | not run | 34.2 |
-| bandwidth (models) | ss_cold, ss_hot | not run | 10.2 | 21.0 |
-| bandwidth (analog, extracted kit cells) | ss_cold, ss_hot | not run | 13.3 | 27.2 |
-| well_bias | 4 corners, three supplies each | 3.2 | 3.1 | 37.3 |
-| clock_gen | 4 corners, two more supplies at two | 3.0 | 2.8 | 20.9 |
-| powerdown | ff_hot only, once more for its planted fault | not run | not run | 3.5 each |
-| noise, stability, sequencer | 4, 4 and 1 runs | under 0.5 | under 0.5 | 0.8 |
+| channel | 4 corners, real sequencer | 23.8 | 22.5 | 92.9 |
+| sfdr | 4 corners, sequencer outputs driven | 18.3 | 15.6 | 67.8 |
+| offset | 30 mismatch samples at tt | 1.9 to 2.9 each | not run | 67.5 |
+| model | 4 corners and 5 mismatch samples, each sample with a four-channel deck as a second process | 3.9 | 3.3 | 48.7 |
+| model_check | tt, the sfdr deck and the model's decks | 18.6 | not run | 18.6 |
+| well_gain | tt, two sfdr decks as two processes | 18.7 for both | not run | 18.7 |
+| bandwidth (models) | ss_cold, ss_hot | not run | 9.4 | 19.1 |
+| well_bias | 4 corners, three supplies each | 2.9 | 2.8 | 30.8 |
+| clock_gen | 4 corners, two more supplies at two | 2.5 | 2.5 | 18.3 |
+| powerdown | ff_hot only, once more for its planted fault | not run | not run | 3.3 each |
+| sequencer_flow | once, the OpenROAD flow on two cores | 1.8 | not run | 1.8 |
+| noise, stability, sequencer | 4, 4 and 1 runs | under 0.5 | under 0.5 | 0.6 |
 
-The whole CI run took 57 minutes (wall) on 8 cores, above the 30 minutes aimed at. It is held
-there by the sum of the runs, about 400 CPU-minutes, more than by the longest: the channel bench
-wakes the whole channel through the real sequencer at every corner (25 minutes a corner, the
+The planted faults took 5.7 minutes, most of it the bootstrap fault's four model runs. The whole
+CI run took 57 minutes (wall) on 8 cores, above the 30 minutes aimed at. It is held there by the
+sum of the runs, about 390 wall-minutes of runs, more than by the longest: the channel bench wakes
+the whole channel through the real sequencer at every corner (24 minutes a corner, the
 sequencer's standard cells being 570 of its 772 MOS devices), the offset bench's 30 mismatch
-samples cost as much as the sfdr bench's four corners, and signoff starts the command bench
-well_gain after the decks, so it sets the tail. No row was dropped or shortened to save time.
+samples run on the extracted core and cost as much as the sfdr bench's four corners, and signoff
+starts the command benches (well_gain, model_check, model) after the decks, so they set the tail.
+No row was dropped or shortened to save time.
 
 The channel bench runs at reltol 1e-3 on a timeline 29 cycles shorter than before. Against the
 same deck at reltol 1e-4 on the old timeline, at tt (schematic core): first_sample_error 0.040
@@ -159,7 +171,7 @@ against 1.9701 ns at tt and 1.7814 against 1.7913 ns at ss_hot. The largest diff
 
 The analog configuration simulates the kit's standard cells from their extracted layouts, and
 the models configuration from their netlists. With the core extracted in both, the bandwidth
-at ss_hot reads 707.5 MHz in the analog configuration and 706.9 MHz in the models
+at ss_hot reads 705.1 MHz in the analog configuration and 706.0 MHz in the models
 configuration (CI run above).
 
 ## Ports

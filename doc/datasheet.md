@@ -131,37 +131,37 @@ stand_in_release_margin (141 ps at ff_hot) hold to at least 50 ps.
 ## Results
 
 <!-- results: scripts/results_table.py -->
-Figures from the CI run of commit 3f2ea4f. Each corner shows the worst value over its conditions and samples.
+Figures from the CI run of commit aa2aa12. Each corner shows the worst value over its conditions and samples.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Result | Bench | From |
 |---|---|---|---|---|---|---|---|---|---|---|
 | function_tt | Held sample against the input at the sampling instant, full-scale 7.8125 MHz sine, typical (transistors) | ≤ 8 | mV | 4.768 |  |  |  | met | channel | extracted core, schematic elsewhere |
 | function | Held sample against the input at the sampling instant, full-scale 7.8125 MHz sine, every corner (transistors) | ≤ 8 | mV | 4.768 | 5.746 | 5.799 | 5.224 | met | channel | extracted core, schematic elsewhere |
-| sfdr | SFDR, coherent 111.328125 MHz input, 57 cycles in 128 samples, every corner | ≥ 54 | dB | 74.69 | 72.56 | 72.82 | 84.95 | met | sfdr | extracted core, schematic elsewhere |
-| bandwidth | Tracking bandwidth at both ends of the input range, slow corner, 1.08 V | ≥ 600 | MHz |  | 723.8 | 706.9 |  | met | bandwidth | extracted core, schematic elsewhere |
-| offset | Differential offset sigma, untrimmed, fixed-seed mismatch run | ≤ 1.5 | mV | 0.08337 |  |  |  | met | offset | extracted core, schematic elsewhere |
+| sfdr | SFDR, coherent 111.328125 MHz input, 57 cycles in 128 samples, every corner | ≥ 54 | dB | 73.89 | 71.72 | 74.28 | 83.79 | met | sfdr | extracted core, schematic elsewhere |
+| bandwidth | Tracking bandwidth at both ends of the input range, slow corner, 1.08 V | ≥ 600 | MHz |  | 722.6 | 706 |  | met | bandwidth | extracted core, schematic elsewhere |
+| offset | Differential offset sigma, untrimmed, fixed-seed mismatch run | ≤ 1.5 | mV | 0.08343 |  |  |  | met | offset | extracted core, schematic elsewhere |
 | ktc_snr | kT/C-limited SNR at 100 C, full-scale sine (an estimate from .noise) | ≥ 66 | dB | 68.97 | 69.33 | 69.33 | 68.56 | met | noise | extracted core, schematic elsewhere |
 | ready_time | Ready after power-down release | ≤ 128 | cycles | 72 | 72 | 72 | 72 | met | channel | extracted core, schematic elsewhere |
-| first_sample | First sample after ready against the same DC input sampled 64 cycles later | ≤ 0.5 | mV | 0.05154 | 0.1836 | 0.08023 | 0.05411 | met | channel | extracted core, schematic elsewhere |
+| first_sample | First sample after ready against the same DC input sampled 64 cycles later | ≤ 0.5 | mV | 0.05161 | 0.1838 | 0.08027 | 0.05416 | met | channel | extracted core, schematic elsewhere |
 | no_early_sample | Samples taken before ready | ≤ 0 | samples | 0 | 0 | 0 | 0 | met | channel | extracted core, schematic elsewhere |
-| forward_bias_wakeup | Largest junction forward bias from a supply ramp, asleep, waking and awake, input stepped across sleep | ≤ 0.3 | V | 0.1052 | 0.1162 | 0.07098 | 0.09652 | met | channel | extracted core, schematic elsewhere |
-| forward_bias_signal | Largest junction forward bias while sampling the full-scale SFDR input | ≤ 0.3 | V | 0.08735 | 0.08844 | 0.07137 | 0.1039 | met | sfdr | extracted core, schematic elsewhere |
-| well_in_powerdown | PMOS well below VDD in power-down | ≤ 5 | mV | 0.004957 | 0.01273 | 0.0002756 | 0.04152 | met | channel | extracted core, schematic elsewhere |
+| forward_bias_wakeup | Largest junction forward bias from a supply ramp, asleep, waking and awake, input stepped across sleep | ≤ 0.3 | V | 0.1052 | 0.1162 | 0.07098 | 0.09645 | met | channel | extracted core, schematic elsewhere |
+| forward_bias_signal | Largest junction forward bias while sampling the full-scale SFDR input | ≤ 0.3 | V | 0.08734 | 0.08844 | 0.07137 | 0.1039 | met | sfdr | extracted core, schematic elsewhere |
+| well_in_powerdown | PMOS well below VDD in power-down | ≤ 5 | mV | 0.005206 | 0.01225 | 0.0008036 | 0.04176 | met | channel | extracted core, schematic elsewhere |
 | bootstrap_startup | Bootstrap capacitor charge at ready, against its settled charge, from a discharged start | ≥ 99 | % | 99.98 | 99.8 | 99.75 | 100 | met | channel | extracted core, schematic elsewhere |
 | power | Supply power of the whole channel, wake sequencer included, at 250 MS/s with a full-scale input, typical | ≤ 2 | mW | 0.6377 |  |  |  | met | channel | extracted core, schematic elsewhere |
-| powerdown_current | Supply current in power-down, clock running, bias input excluded, fast corner, 100 C | ≤ 5 | uA |  |  |  | 3.772 | met | channel | extracted core, schematic elsewhere |
-| well_floor | Lowest well bias over the eight trim codes | ≥ 0.5 | V | 0.5539 | 0.5974 | 0.6088 | 0.5327 | met | well_bias | schematic |
-| cm_buffer_stability | Phase margin of the 0.3 V common-mode buffer in unity feedback, with its sampling load | ≥ 60 | deg | 85.22 | 84.81 | 87.02 | 89.71 | met | stability | extracted core, schematic elsewhere |
-| well_buffer_stability | Phase margin of the flipped-voltage-follower loop, with the n-well load | ≥ 45 | deg | 70.49 | 71.62 | 70.89 | 68.08 | met | stability | extracted core, schematic elsewhere |
-| well_bias_gain | SFDR gained by the trimmed well bias over the same switch with its well at VDD, typical | ≥ 6 | dB | 1.116 |  |  |  | missed on the schematic (stretch) | well_gain | extracted core, schematic elsewhere |
-| model_agreement | Model SFDR against the transistors, same input, typical | ≤ 3 | dB |  |  |  |  | not measured | model_check | not run |
-| model_sndr_single | Single-channel SNDR over a long record (model) | none | dB |  |  |  |  | not measured (stretch) | model | not run |
-| model_sndr_interleaved | Four-channel interleaved SNDR, four mismatched channels per sample, zero skew (model) | none | dB |  |  |  |  | not measured (stretch) | model | not run |
+| powerdown_current | Supply current in power-down, clock running, bias input excluded, fast corner, 100 C | ≤ 5 | uA |  |  |  | 3.775 | met | channel | extracted core, schematic elsewhere |
+| well_floor | Lowest well bias over the eight trim codes | ≥ 0.5 | V | 0.7218 | 0.7655 | 0.7934 | 0.6896 | met | well_bias | schematic |
+| cm_buffer_stability | Phase margin of the 0.3 V common-mode buffer in unity feedback, with its sampling load | ≥ 60 | deg | 84.44 | 84.38 | 86.65 | 89.29 | met | stability | extracted core, schematic elsewhere |
+| well_buffer_stability | Phase margin of the flipped-voltage-follower loop, with the n-well load | ≥ 45 | deg | 70.6 | 72.19 | 71.68 | 68.43 | met | stability | extracted core, schematic elsewhere |
+| well_bias_gain | SFDR gained by the trimmed well bias over the same switch with its well at VDD, typical | ≥ 6 | dB | 0.1171 |  |  |  | missed on the schematic (stretch) | well_gain | extracted core, schematic elsewhere |
+| model_agreement | Model SFDR against the transistors, same input, typical | ≤ 3 | dB | 0.4577 |  |  |  | met | model_check | model against the extracted core |
+| model_sndr_single | Single-channel SNDR over a long record (model) | none | dB | 67.89 | 65.74 | 65.59 | 67.97 | measured on the schematic (stretch) | model | model, parameters from the extracted core |
+| model_sndr_interleaved | Four-channel interleaved SNDR, four mismatched channels per sample, zero skew (model) | none | dB | 65.36 |  |  |  | measured on the schematic (stretch) | model | model, parameters from the extracted core |
 | sequencer_bench | Self-checking sequencer bench against its reference model, Icarus and Verilator | ≤ 0 | failures | 0 |  |  |  | met | sequencer | RTL |
 | sequencer_reset | Outputs unknown after reset, Icarus | ≤ 0 | outputs | 0 |  |  |  | met | sequencer | RTL |
-| sequencer_route | Routing violations after the sg13g2_stdcell OpenROAD flow | ≤ 0 | violations |  |  |  |  | not measured | sequencer_flow | not run |
-| sequencer_setup | Worst setup slack, slow and fast corners, 5% derate | ≥ 0 | ns |  |  |  |  | not measured | sequencer_flow | not run |
-| sequencer_hold | Worst hold slack, slow and fast corners, 5% derate | ≥ 0 | ns |  |  |  |  | not measured | sequencer_flow | not run |
+| sequencer_route | Routing violations after the sg13g2_stdcell OpenROAD flow | ≤ 0 | violations | 0 |  |  |  | met | sequencer_flow | routed layout (OpenROAD flow) |
+| sequencer_setup | Worst setup slack, slow and fast corners, 5% derate | ≥ 0 | ns | 2.242 |  |  |  | met | sequencer_flow | routed layout (OpenROAD flow) |
+| sequencer_hold | Worst hold slack, slow and fast corners, 5% derate | ≥ 0 | ns | 0.1258 |  |  |  | met | sequencer_flow | routed layout (OpenROAD flow) |
 <!-- end of results -->
 
 The table holds the specification's rows and is written by scripts/results_table.py
@@ -175,7 +175,7 @@ caught by LVS.
 
 Notes on the rows:
 
-- well_bias_gain is a stretch row and is not met. The trimmed well changes SFDR by +1.1 dB at tt
+- well_bias_gain is a stretch row and is not met. The trimmed well changes SFDR by +0.1 dB at tt
   against the well tied to vdd, because the largest spur is an image of the input about half the
   clock rate, which the well does not reach (doc/sfdr_breakdown.md, doc/well_trim_attempts.md).
 - model_agreement compares the model's SFDR with the sfdr testbench's at tt, both from one run
@@ -191,8 +191,8 @@ Notes on the rows:
 ## Power and power-down current by block
 
 The power row reads 0.638 mW at tt (channel testbench, full-scale 7.8125 MHz sine, extracted core)
-and the power-down rows read 3.77 uA after a wake (channel testbench) and 4.00 uA asleep from
-power-up (powerdown testbench), both at ff_hot, in the CI run of commit 3f2ea4f. To split these by
+and the power-down rows read 3.78 uA after a wake (channel testbench) and 4.00 uA asleep from
+power-up (powerdown testbench), both at ff_hot, in the CI run of commit aa2aa12. To split these by
 block, we ran the channel outside CI with a 0 V sense source in series with the vdd pin of each
 block:
 
@@ -237,31 +237,31 @@ the design target of 3.5 uA, with 1.0 uA left to the specification's 5 uA.
 
 The plots are written by scripts/plot_datasheet.py (`make plots`) from a sign-off run folder and
 the run's name, and each title names both and the source of its figures. The plots below come from
-a copy of the build/signoff folder of the CI run of commit 3f2ea4f, except the trim plot, which
+a copy of the build/signoff folder of the CI run of commit aa2aa12, except the trim plot, which
 comes from the trim search record.
 
 ![Spectrum of the held samples at tt](sfdr_spectrum_tt.png)
 
 Spectrum of the 128 held samples at tt, full-scale 111.328125 MHz input (57 cycles in 128), sfdr
-testbench, extracted core, CI run of commit 3f2ea4f. The largest spur is the image in bin 7
-(-74.7 dBc).
+testbench, extracted core, CI run of commit aa2aa12. The largest spur is the image in bin 7
+(-73.9 dBc).
 
 ![Spectrum of the held samples at ss_cold](sfdr_spectrum_ss_cold.png)
 
-The same at ss_cold, the worst corner (72.6 dB, HD3 in bin 43). At ss_cold the spurs near -75 dBc
+The same at ss_cold, the worst corner (71.7 dB, HD3 in bin 43). At ss_cold the spurs near -75 dBc
 are partly numerical, and halving the solver's tolerances moves SFDR by about 2 dB there
 (doc/sfdr_breakdown.md).
 
 ![Supply ramp and wake-up at tt](wake_up_tt.png)
 
 Supply ramp with pd high, wake-up and the first samples at tt, channel testbench with the real
-sequencer, extracted core, CI run of commit 3f2ea4f. The well leaves vdd at cycle 32 and ready
+sequencer, extracted core, CI run of commit aa2aa12. The well leaves vdd at cycle 32 and ready
 rises 72 cycles after pd falls.
 
 ![Tracking response at the slow corners](tracking.png)
 
 Tracking at ss_cold and ss_hot (1.08 V), bandwidth testbench, extracted core, CI run of commit
-3f2ea4f. Each side carries 10 mV tones at 7.8125 and 601.5625 MHz, first at one end of the input
+aa2aa12. Each side carries 10 mV tones at 7.8125 and 601.5625 MHz, first at one end of the input
 range and then at the other, and the held amplitudes give one single-pole bandwidth per side and
 end. The left panel shows the lowest of the four at each corner against a 600 MHz pole, and the
 right panel shows all of them.
@@ -270,7 +270,7 @@ right panel shows all of them.
 
 SFDR of the awake sampler's 16 held samples at 109.375 MHz against the trim code, sampler_spur
 testbench, schematic, from the trim search record (doc/trim_record.md, `make trim` and
-`make trim-floor`, commit 3f2ea4f). Each dot is one code of one run at 0 or 100 C and 1.08 or
+`make trim-floor`, commit 3f2ea4f, with the earlier 50 mV trim steps). Each dot is one code of one run at 0 or 100 C and 1.08 or
 1.32 V, and each line is the worst run of a process. The search ranks codes on the largest harmonic rather than on
 SFDR and reads no difference below the record's numerical floor (8.7 dB) as a preference, so it
 takes the highest code, 7, at every process, which also leaves the most margin against forward
@@ -279,7 +279,7 @@ bias.
 ![Offset histogram](offset_histogram.png)
 
 Offset of the 30 fixed-seed mismatch samples at tt, offset testbench, extracted core, CI run of
-commit 3f2ea4f (sigma 83.4 uV).
+commit aa2aa12 (sigma 83.4 uV).
 
 ![Core layout](core_layout.png)
 
@@ -291,14 +291,14 @@ its axis.
 
 SFDR (128 samples, no noise) and SNDR (1024 samples with the kT/C and jitter estimates) of one
 channel against input frequency at tt, from the model with its parameters from the model testbench
-at tt, RUNNAME. The open markers are the sfdr testbench's transistor figures at 111.3 MHz at each
+at tt, CI run of commit aa2aa12. The open markers are the sfdr testbench's transistor figures at 111.3 MHz at each
 corner (extracted core) and the filled ones the model's at the same corners.
 
 ![Four channels interleaved](interleaved_spectrum.png)
 
 Spectrum of four channels interleaved at 1 GS/s, 111.2 MHz full scale, zero skew, with the gain
 and offset of the four channels of the first mismatch sample of the model testbench, from the
-model, RUNNAME. The offset spread puts its spurs at a quarter and half of the aggregate rate.
+model, CI run of commit aa2aa12. The offset spread puts its spurs at a quarter and half of the aggregate rate.
 
 ![Routed sequencer](sequencer_routed.png)
 

@@ -61,3 +61,23 @@ command and prints the difference of the two SFDR figures.
   measured at DC only.
 - Skew between channels, and any bandwidth mismatch between them: each channel of the interleaved
   record runs the same tracking equation.
+
+## Results
+
+From the CI run of commit aa2aa12 (model, parameters from block simulations with the core
+extracted; transistor figures from the sfdr bench, extracted core).
+
+| Corner | SFDR, model (dB) | SFDR, transistors (dB) | Gate alternation (mV) | SNDR, single channel (dB) |
+|---|---|---|---|---|
+| tt | 73.4 | 73.9 | 3.59 | 67.9 |
+| ss_cold | 69.1 | 71.7 | 2.09 | 65.7 |
+| ss_hot | 69.6 | 74.3 | 2.36 | 65.6 |
+| ff_hot | 80.6 | 83.8 | 3.41 | 68.0 |
+
+The largest spur of the model is the image in bin 7 at every corner, as on the transistors at tt,
+ss_hot and ff_hot. At ss_cold the transistors' largest spur is HD3 (bin 43, -71.7 dBc) with the
+image at -73.1 dBc, and their spurs there are partly numerical (doc/sfdr_breakdown.md). The
+agreement row model_agreement reads 0.46 dB at tt. The five mismatch samples at tt give an
+interleaved SNDR of 62.9 to 68.0 dB, mean 65.4 dB, against a single-channel 67.8 to 68.6 dB; the
+offset spread of the four channels, 0.04 to 0.16 mV rms, sets the difference. The SNDR figures
+rest on the .noise estimates of kT/C noise (90 uV at tt) and of jitter (150 fs at tt).
