@@ -218,7 +218,7 @@ def offset(run, run_name):
 
 # MODEL
 
-MODEL_SOURCE = "model, parameters from block simulations with the core extracted"
+MODEL_SOURCE = "model, parameters from block runs of the extracted core"
 SWEEP_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
 
@@ -277,7 +277,7 @@ def interleaved(run, run_name, sample="tt_sample_1"):
     axes.set_xlabel("Frequency (MHz), four channels at 1 GS/s")
     axes.set_ylabel("dBc")
     axes.grid(alpha=0.3)
-    title(axes, f"Four channels interleaved, {frequency / 1e6:.1f} MHz, zero skew, gain and offset of mismatch {sample}, "
+    title(axes, f"Four channels interleaved, {frequency / 1e6:.1f} MHz, zero skew, mismatch {sample}: "
           f"SNDR {sndr_db(samples, model.INTERLEAVED_CYCLES):.1f} dB", MODEL_SOURCE, run_name)
     save(figure, "interleaved_spectrum.png")
 
