@@ -99,21 +99,22 @@ class Parameters:
     @cached_property
     def arrays(self):
         """The tables as arrays, made once; the parameters must not change after the first use."""
-        return {field.name: np.asarray(getattr(self, field.name), dtype=float) for field in fields(self) if field.name != "corner"}
+        arrays = {field.name: np.asarray(getattr(self, field.name), dtype=float) for field in fields(self) if field.name != "corner"}
+        arrays["conductance"] = 1 / arrays["resistance"]
+        return arrays
 
 
 # PHYSICS
 
 def switch_resistance(parameters, level, drive):
     """R(v, Vgs) of the NMOS and PMOS in parallel, interpolated in the pair's DC table."""
-    levels, drives, table = (parameters.arrays[name] for name in ("levels", "drives", "resistance"))
+    levels, drives, g = (parameters.arrays[name] for name in ("levels", "drives", "conductance"))
     x = np.clip((level - levels[0]) / (levels[1] - levels[0]), 0, len(levels) - 1.000001)
     y = np.clip((drive - drives[0]) / (drives[1] - drives[0]), 0, len(drives) - 1.000001)
     i, j = x.astype(int), y.astype(int)
     u, w = x - i, y - j
 
     # interpolate the conductance, which is smooth where the NMOS turns on
-    g = 1 / table
     return 1 / ((1 - u) * (1 - w) * g[i, j] + u * (1 - w) * g[i + 1, j] + (1 - u) * w * g[i, j + 1] + u * w * g[i + 1, j + 1])
 
 

@@ -19,7 +19,6 @@ from bluewell.well_gain import spiceinit
 DECKS = ROOT / "benches/model"
 TIMEOUT = 3600
 SOURCE_RESISTANCE = 50.0
-STEP_LEVEL = 0.3  # V, differential input of the four-channel deck
 
 
 class BenchError(RuntimeError):
@@ -228,7 +227,6 @@ def fit_held_error(parameters, source, before, held_value, previous):
 
     The tracking model starts each sample from the plate left after the one before, so the first
     sample of each DC level carries the settling that the transistors show."""
-    parameters.held_error = [0.0]
     start = -parameters.track_time
     instants = np.zeros(len(source))
 
