@@ -222,3 +222,14 @@ finished run code 7 reads the same forward bias as before within 3 mV. Forward b
 | sf_temp_0_vdd_1.32 | 0.726 | 0.328 | 0.253 | 0.153 | 0.503 | 0 to 1 |
 | sf_temp_100_vdd_1.08 | 0.743 | 0.283 | 0.209 | 0.110 | 0.458 | none |
 | sf_temp_100_vdd_1.32 | 0.758 | 0.278 | 0.202 | 0.101 | 0.456 | none |
+
+## model bench: operating points that do not converge
+The noise deck's operating point fails at 27 C (NaN from the first iteration), although it
+converges at 100 C, where the noise bench runs. The model bench, which needs the noise at each
+corner's own temperature, adds `.option rshunt=1e12` to its copy of the deck; at 100 C the figure is
+the same with and without it (100.726 uV at tt). Four awake channels in one deck, and one channel at
+ss_cold, found no operating point even with the shunt, so the track and channels decks ramp the
+supply from zero instead. The first ramped track deck released the well with the bias, and the
+well dipped to 0.53 V and had not settled by the end of the staircase (0.30 V at ss_cold). The well
+is now released four cycles after the clock starts, as the sequencer releases it, and the staircase
+starts sixteen cycles in.
