@@ -1,40 +1,285 @@
-"""Forward bias of the channel's junctions over a whole record."""
+"""Junctions of the analog leaf cells, read from the netlist that ngspice simulates.
+
+A deck writes two listings of its own circuit (`listing > netlist.txt`, the hierarchy, and
+`listing e > netlist_flat.txt`, every device with its simulated node names), then runs
+`python3 -m bluewell.junctions LABEL ANALYSIS...` and sources the script that it writes. That
+script saves every junction node, runs the analysis and writes each junction's largest forward
+bias. The post script reads the table and the biases back with `figures`.
+"""
+
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-SUBSTRATE = None  # vss, at 0 V in every bench
+from bluewell.record import RecordError
 
-# (p side, n side): a p+ node in an n-well, or the substrate under an n+ node
-JUNCTIONS = [
-    ("in_p", "well"),
-    ("in_n", "well"),
-    ("sample_p", "well"),
-    ("sample_n", "well"),
-    (SUBSTRATE, "in_p"),
-    (SUBSTRATE, "in_n"),
-    (SUBSTRATE, "sample_p"),
-    (SUBSTRATE, "sample_n"),
-    (SUBSTRATE, "common_p"),
-    (SUBSTRATE, "common_n"),
-    (SUBSTRATE, "vcm"),
-    (SUBSTRATE, "gate_p"),
-    (SUBSTRATE, "gate_n"),
-    (SUBSTRATE, "boot_bottom_p"),
-    (SUBSTRATE, "boot_bottom_n"),
-    ("gate_p", "boot_top_p"),
-    ("gate_n", "boot_top_n"),
-]
+ROOT = Path(__file__).resolve().parents[1]
+SUBSTRATE = "0"  # p substrate, at vss in every bench that reads junctions
+HIERARCHY = "netlist.txt"
+FLAT = "netlist_flat.txt"
+LINE = re.compile(r"^\s*\d+\s*:\s*(\S.*)$")
+
+# devices with no junction to the substrate: poly resistors on field oxide
+NO_JUNCTION = re.compile(r"res_(rppd|rsil|rhigh)$")
 
 
-def forward_bias(record, junctions=JUNCTIONS):
-    """Largest p-over-n voltage of each junction; returns the worst and the worst of each group."""
-    worst = {}
-    for anode, cathode in junctions:
-        p = 0.0 if anode is SUBSTRATE else record[anode]
-        bias = float(np.max(p - record[cathode]))
-        group = "substrate" if anode is SUBSTRATE else "bootstrap" if "boot_top" in cathode else "well"
-        worst[group] = max(worst.get(group, -np.inf), bias)
-    return max(worst.values()), worst
+def leaf_cells():
+    """The analog leaf cells are the xschem schematics."""
+    return sorted(path.stem for path in (ROOT / "xschem").glob("*.sch"))
+
+
+@dataclass(frozen=True)
+class Junction:
+    instance: str  # path of the leaf cell instance
+    cell: str
+    device: str  # path of the device inside the cell
+    terminal: str  # drain, source, well or diode
+    anode: str  # p side
+    cathode: str  # n side
+
+    @property
+    def pair(self):
+        return self.anode, self.cathode
+
+
+# NETLIST
+
+def listing_lines(text, source):
+    lines = []
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if match:
+            lines.append(match.group(1).strip().lower())
+    if not lines:
+        raise RecordError(f"{source}: not an ngspice listing")
+    return lines
+
+
+def hierarchy(text, source=HIERARCHY):
+    """Instance path of every subcircuit instance, with the name of its subcircuit."""
+    lines = listing_lines(text, source)
+    defined = {line.split()[1] for line in lines if line.startswith(".subckt ") and len(line.split()) > 1}
+    bodies, body, current = {None: []}, [], None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            if current is not None:
+                raise RecordError(f"{source}: subcircuit {words[1]} opens inside {current}")
+            current, body = words[1], []
+            # ngspice keeps the first definition of a name
+            bodies.setdefault(current, body)
+        elif words[0] == ".ends":
+            if current is None:
+                raise RecordError(f"{source}: .ends outside a subcircuit")
+            current = None
+        elif words[0].startswith("x"):
+            cells = [word for word in words[1:] if word in defined]
+            (bodies[None] if current is None else body).append((words[0], cells[-1] if cells else None))
+    if current is not None:
+        raise RecordError(f"{source}: subcircuit {current} never ends")
+
+    paths = {}
+
+    def walk(body, prefix, depth):
+        if depth > 20:
+            raise RecordError(f"{source}: subcircuits nest deeper than 20 levels at {prefix}")
+        for instance, cell in bodies.get(body, []):
+            path = f"{prefix}{instance}"
+            if cell is None:
+                raise RecordError(f"{source}: instance {path} names no subcircuit of the listing")
+            paths[path] = cell
+            walk(cell, path + ".", depth + 1)
+
+    walk(None, "", 0)
+    return paths
+
+
+def devices(text, source=FLAT):
+    """(name, nodes, model) of every semiconductor device of the flattened listing."""
+    found = []
+    for line in listing_lines(text, source):
+        words = line.split()
+        if words[0].startswith(".") or words[0][0] not in "dmnqj":
+            continue
+        head = []
+        for word in words[1:]:
+            if "=" in word:
+                break
+            head.append(word)
+        if len(head) < 3:
+            raise RecordError(f"{source}: device {words[0]} has no nodes and model")
+        found.append((words[0], head[:-1], head[-1].split(":")[-1]))
+    if not found:
+        raise RecordError(f"{source}: no device")
+    return found
+
+
+def cell_of(name, paths, cells):
+    """(instance path, cell, device) of the innermost leaf cell that holds a flattened device, or None."""
+    parts = name.split(".")[1:]
+    for depth in range(len(parts) - 1, 0, -1):
+        path = ".".join(parts[:depth])
+        if paths.get(path) in cells:
+            inside = parts[depth:]
+            return path, paths[path], ".".join(inside[:-1]) or inside[-1]
+    return None
+
+
+def junctions(hierarchy_text, flat_text, cells=None):
+    cells = set(cells or leaf_cells())
+    paths = hierarchy(hierarchy_text)
+    found = []
+    for name, nodes, model in devices(flat_text):
+        owner = cell_of(name, paths, cells)
+        if owner is None:
+            continue
+        instance, cell, device = owner
+
+        def add(terminal, anode, cathode):
+            found.append(Junction(instance, cell, device, terminal, anode, cathode))
+
+        if name[0] == "d" and len(nodes) >= 2:
+            add("diode", nodes[0], nodes[1])
+        elif name[0] == "n" and "nmos" in model and len(nodes) == 4:
+            drain, _, source, bulk = nodes
+            add("drain", bulk, drain)
+            add("source", bulk, source)
+        elif name[0] == "n" and "pmos" in model and len(nodes) == 4:
+            drain, _, source, bulk = nodes
+            add("drain", drain, bulk)
+            add("source", source, bulk)
+            add("well", SUBSTRATE, bulk)
+        elif name[0] == "n" and NO_JUNCTION.search(model):
+            continue
+        else:
+            raise RecordError(f"{FLAT}: no junction rule for {name} (model {model}, {len(nodes)} nodes)")
+    if not found:
+        raise RecordError(f"{FLAT}: no junction in any leaf cell ({', '.join(sorted(cells))})")
+    return unique_wells(found)
+
+
+def unique_wells(found):
+    """One well junction per n-well node and cell instance, however many PMOS share it."""
+    seen, kept = set(), []
+    for junction in found:
+        key = (junction.instance, junction.cathode) if junction.terminal == "well" else None
+        if key is not None and key in seen:
+            continue
+        if key is not None:
+            seen.add(key)
+        kept.append(junction)
+    return kept
+
+
+def pairs(found):
+    """The distinct (anode, cathode) pairs that can carry a voltage, in a fixed order."""
+    return sorted({junction.pair for junction in found if junction.anode != junction.cathode})
+
+
+# SCRIPT FOR NGSPICE
+
+def vector(node):
+    return "0" if node == SUBSTRATE else f"v({node})"
+
+
+def script(found, analysis, label):
+    """An ngspice script that saves the junction nodes, runs the analysis and writes each pair's largest forward bias."""
+    nodes = sorted({node for pair in pairs(found) for node in pair if node != SUBSTRATE})
+    lines = ["*ng_script", ".control", f"save {' '.join(vector(node) for node in nodes)}", " ".join(analysis)]
+    result = f"junction_bias_{label}.txt"
+    for index, (anode, cathode) in enumerate(pairs(found)):
+        redirect = ">" if index == 0 else ">>"
+        lines.append(f"let junction_{index} = vecmax({vector(anode)} - {vector(cathode)})")
+        lines.append(f'echo "{index} $&junction_{index}" {redirect} {result}')
+    return "\n".join(lines + [".endc", ""])
+
+
+def table(found):
+    header = "instance cell device terminal anode cathode"
+    return "\n".join([header] + [" ".join([j.instance, j.cell, j.device, j.terminal, j.anode, j.cathode]) for j in found]) + "\n"
+
+
+def read_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no junction table")
+    rows = path.read_text().splitlines()
+    if not rows or rows[0].split() != ["instance", "cell", "device", "terminal", "anode", "cathode"]:
+        raise RecordError(f"{path}: not a junction table")
+    found = []
+    for number, row in enumerate(rows[1:], start=2):
+        words = row.split()
+        if len(words) != 6:
+            raise RecordError(f"{path}:{number}: {len(words)} fields where a junction has 6")
+        found.append(Junction(*words))
+    if not found:
+        raise RecordError(f"{path}: no junction")
+    return found
+
+
+def read_biases(path, count):
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no junction biases; the analysis did not finish")
+    biases = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        try:
+            index, value = int(words[0]), float(words[1])
+        except (IndexError, ValueError):
+            raise RecordError(f"{path}:{number}: expected `pair bias`, got {line!r}") from None
+        if len(words) != 2 or not np.isfinite(value):
+            raise RecordError(f"{path}:{number}: expected `pair bias`, got {line!r}")
+        biases[index] = value
+    if sorted(biases) != list(range(count)):
+        raise RecordError(f"{path}: biases for {len(biases)} of {count} junction pairs")
+    return biases
+
+
+# FIGURES
+
+def forward_bias(found, biases):
+    """Largest forward bias over the junctions, the worst junction, and the largest of each cell."""
+    index = {pair: number for number, pair in enumerate(pairs(found))}
+    worst, by_cell = None, {}
+    for junction in found:
+        bias = biases[index[junction.pair]] if junction.pair in index else 0.0
+        by_cell[junction.cell] = max(by_cell.get(junction.cell, -np.inf), bias)
+        if worst is None or bias > worst[0]:
+            worst = (bias, junction)
+    return worst[0], worst[1], by_cell
+
+
+def counts(found):
+    """Junctions read in each cell, over all its instances."""
+    result = {}
+    for junction in found:
+        result[junction.cell] = result.get(junction.cell, 0) + 1
+    return result
+
+
+def figures(folder, labels):
+    """forward_bias_v and the largest of each cell over the named analyses of a run folder."""
+    folder = Path(folder)
+    result, worst = {}, None
+    for label in labels:
+        found = read_table(folder / f"junctions_{label}.tsv")
+        bias, junction, by_cell = forward_bias(found, read_biases(folder / f"junction_bias_{label}.txt", len(pairs(found))))
+        if worst is None or bias > worst[0]:
+            worst = (bias, junction, label)
+        if len(labels) > 1:
+            result[f"forward_bias_{label}_v"] = bias
+        for cell, value in by_cell.items():
+            result[f"forward_bias_{cell}_v"] = max(result.get(f"forward_bias_{cell}_v", -np.inf), value)
+        read = ", ".join(f"{cell} {count}" for cell, count in sorted(counts(found).items()))
+        print(f"junctions read ({label}): {read}", file=sys.stderr)
+    bias, junction, label = worst
+    print(f"worst junction ({label}): {junction.instance} ({junction.cell}) {junction.device} {junction.terminal}, "
+          f"{junction.anode} over {junction.cathode} by {bias:.4g} V", file=sys.stderr)
+    return {"forward_bias_v": bias, **result}
 
 
 def edge_step(record, clock="clk", window=150e-12):
@@ -48,3 +293,28 @@ def edge_step(record, clock="clk", window=150e-12):
     for edge in edges:
         near |= np.abs(middle - edge) < window
     return float(steps[near].max()) if near.any() else float("nan")
+
+
+# COMMAND
+
+def main(arguments):
+    if len(arguments) < 2:
+        print("usage: python3 -m bluewell.junctions LABEL ANALYSIS...", file=sys.stderr)
+        return 2
+    label, analysis = arguments[0], arguments[1:]
+    target = Path(f"junctions_{label}.cmd")
+    target.unlink(missing_ok=True)
+    try:
+        found = junctions(Path(HIERARCHY).read_text(errors="replace"), Path(FLAT).read_text(errors="replace"))
+    except (OSError, RecordError) as error:
+        print(f"junctions: {error}", file=sys.stderr)
+        return 1
+    Path(f"junctions_{label}.tsv").write_text(table(found))
+    target.write_text(script(found, analysis, label))
+    read = ", ".join(f"{cell} {count}" for cell, count in sorted(counts(found).items()))
+    print(f"junctions: {len(found)} junctions, {len(pairs(found))} node pairs ({read})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
