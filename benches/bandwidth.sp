@@ -20,6 +20,7 @@ bluewell_sampler bandwidth: held tones at 7.8125 and 601.5625 MHz, each side at 
 .csparam t_end={t_end}
 
 .include awake_fixture.sp
+.include sar_stress.sp
 .option method=gear reltol=1e-4
 
 * SUPPLY RAMP WITH PD HIGH, BIAS

@@ -21,6 +21,7 @@ bluewell_sampler channel: supply ramp, wake-up, first sample, step, sine, power-
 .csparam t_end={t_end}
 
 .include channel_fixture.sp
+.include sar_stress.sp
 
 * This bench alone runs at reltol 1e-3, which halves its run time. Against 1e-4 every figure
 * stayed within its margin at tt (README, Run time).

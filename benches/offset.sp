@@ -12,6 +12,7 @@ bluewell_sampler offset: zero differential input, 20 cycles, one mismatch sample
 .csparam t_end={t_end}
 
 .include channel_fixture.sp
+.include sar_stress.sp
 .option method=gear reltol=1e-4
 
 * ANALOG PART, WAKE STEPS HELD DONE

@@ -17,6 +17,7 @@ bluewell_sampler power split: each block on its own sense source (channel split 
 .csparam t_stop={t_stop}
 
 .include channel_fixture.sp
+.include sar_stress.sp
 .option method=gear reltol=1e-4
 
 xdut vdd 0 in_p in_n clk ibias pd trim2 trim1 trim0 ready sample_p sample_n common_p common_n bluewell_sampler

@@ -11,6 +11,7 @@ bluewell_sampler powerdown: asleep from the supply ramp, clock running
 .csparam t_end={t_end}
 
 .include channel_fixture.sp
+.include sar_stress.sp
 .option method=gear reltol=1e-4
 
 xdut vdd 0 in_p in_n clk ibias pd trim2 trim1 trim0 ready sample_p sample_n common_p common_n bluewell_sampler

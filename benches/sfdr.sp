@@ -15,6 +15,7 @@ bluewell_sampler sfdr: full-scale 111.328125 MHz, 57 cycles in 128 samples, sequ
 .csparam t_end={t_end}
 
 .include awake_fixture.sp
+.include sar_stress.sp
 .option method=gear reltol=1e-4
 
 * SUPPLY RAMP WITH PD HIGH, BIAS

@@ -16,6 +16,7 @@ bluewell_sampler model: awake channel tracking DC input steps, gate drive and he
 .csparam t_end={t_end}
 
 .include ../channel_fixture.sp
+.include ../sar_stress.sp
 .option method=gear reltol=1e-4
 
 * ANALOG PART, WAKE STEPS HELD DONE
