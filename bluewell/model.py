@@ -8,11 +8,14 @@ from pathlib import Path
 
 import numpy as np
 
-from bluewell.spectrum import power_spectrum, sfdr_db, sndr_db
+from bluewell.spectrum import power_spectrum, sfdr_db, sndr_db, spur_bin
 
 COMMON_MODE = 0.6
 AMPLITUDE = 0.2  # per side, so 0.8 V peak to peak differential
 STEP = 5e-12  # RK4 step over the track phase; 2 ps moves SFDR by less than 1e-5 dB
+REFERENCES = (0.4, 0.8)  # V, the stress stand-in's plate levels, classes 0 and 1
+SAR_STEPS = (0.1, 0.05, 0.025)  # V per side, the converting stand-in's successive approximation
+LOADS = ("stress", "converting")
 
 
 class ParameterError(ValueError):
@@ -122,34 +125,46 @@ def plate_capacitance(parameters, level):
     return np.interp(level, parameters.arrays["plate_levels"], parameters.arrays["plate_capacitance"])
 
 
-def gate_drive(parameters, elapsed, level, previous):
+def between(pair, weight):
+    return (1 - weight) * pair[0] + weight * pair[1]
+
+
+def reference_weight(level):
+    """Where a plate level lies between the stress stand-in's two references: 0 at 0.4 V, 1 at 0.8 V."""
+    return (np.asarray(level, dtype=float) - REFERENCES[0]) / (REFERENCES[1] - REFERENCES[0])
+
+
+def gate_drive(parameters, elapsed, level, weight):
     """Bootstrapped Vgs: its rise over the track phase times a final value that depends on the input
-    and on the reference the SAR left on the plate (index 0 for 0.4 V, 1 for 0.8 V)."""
+    and on the level the SAR left on the plate, as a weight between the two reference classes.
+
+    The two classes' final drives are measured with the plate starting at two levels for the same
+    input, so a level in between takes the drive in between, linearly in the plate's starting level."""
     shape = np.interp(elapsed, parameters.arrays["drive_time"], parameters.arrays["drive_shape"])
-    mid, slope = parameters.arrays["drive_mid"][previous], parameters.arrays["drive_slope"][previous]
+    mid, slope = between(parameters.arrays["drive_mid"], weight), between(parameters.arrays["drive_slope"], weight)
     return shape * (mid + slope * (level - COMMON_MODE))
 
 
-def plate_start(parameters, level, previous):
-    mid, slope = parameters.arrays["plate_start_mid"][previous], parameters.arrays["plate_start_slope"][previous]
+def plate_start(parameters, level, weight):
+    mid, slope = between(parameters.arrays["plate_start_mid"], weight), between(parameters.arrays["plate_start_slope"], weight)
     return mid + slope * (level - COMMON_MODE)
 
 
-def track(parameters, source, sample_times, previous):
+def track(parameters, source, sample_times, weight):
     """Plate voltage at each sampling instant.
 
     Over the track phase before each instant, C(v) dv/dt = (vs(t) - v) / (Rs + R(v, Vgs(t))),
-    from the plate level that the SAR left behind after the previous sample. `source(t)` gives
-    the source voltage of one side.
+    from the plate level that the SAR left behind after the previous sample, which `weight` places
+    between the two reference classes. `source(t)` gives the source voltage of one side.
     """
     sample_times = np.asarray(sample_times, dtype=float)
     steps = int(math.ceil(parameters.track_time / STEP))
     step = parameters.track_time / steps
     start = sample_times - parameters.track_time
-    plate = plate_start(parameters, source(sample_times - parameters.period), previous)
+    plate = plate_start(parameters, source(sample_times - parameters.period), weight)
 
     def slope(elapsed, plate):
-        drive = gate_drive(parameters, elapsed, plate, previous)
+        drive = gate_drive(parameters, elapsed, plate, weight)
         current = (source(start + elapsed) - plate) / (parameters.source_resistance + switch_resistance(parameters, plate, drive))
         return current / plate_capacitance(parameters, plate)
 
@@ -166,6 +181,16 @@ def track(parameters, source, sample_times, previous):
 def held_error(parameters, differential):
     """Static error of the held difference (charge injection, bottom-plate sharing), from a DC step."""
     return np.polynomial.polynomial.polyval(differential, parameters.held_error)
+
+
+def converted(differential):
+    """Level of the P plate above 0.6 V (the N plate's below it) that the converting SAR leaves
+    after converting a held difference: three steps, each towards the held level."""
+    half = np.asarray(differential, dtype=float) / 2
+    level = np.zeros_like(half)
+    for step in SAR_STEPS:
+        level = level + step * np.sign(half - level)
+    return level
 
 
 def sampling_jitter(parameters, count, generator):
@@ -188,19 +213,41 @@ def coherent_frequency(cycles, count, period):
 
 
 def held_samples(parameters, frequency, count, amplitude=AMPLITUDE, gain=1.0, offset=0.0, noise=False,
-                 generator=None, first=0, stride=1, phase=0.0):
+                 generator=None, first=0, stride=1, phase=0.0, load="stress"):
     """Differential held samples of one channel, sampling every `stride` periods of the aggregate
-    clock from sample `first`, with the SAR's reference alternating from one sample to the next."""
+    clock from sample `first`.
+
+    On the stress load the SAR leaves both plates at 0.4 V and 0.8 V in turn. On the converting
+    load it leaves each plate at the level it converted from the sample before.
+    """
+    if load not in LOADS:
+        raise ValueError(f"no SAR load {load!r}; the loads are {', '.join(LOADS)}")
     instants = (first + stride * np.arange(count)) * parameters.period / stride
     if noise:
         instants = instants + sampling_jitter(parameters, count, generator)
-    previous = np.arange(count) % 2
 
     def side(sign):
         return lambda t: COMMON_MODE + sign * amplitude * np.sin(2 * np.pi * frequency * t + phase)
 
-    differential = track(parameters, side(+1), instants, previous) - track(parameters, side(-1), instants, previous)
-    held = differential + held_error(parameters, differential)
+    def held_with(weight_p, weight_n):
+        differential = track(parameters, side(+1), instants, weight_p) - track(parameters, side(-1), instants, weight_n)
+        return differential + held_error(parameters, differential)
+
+    if load == "stress":
+        alternation = np.arange(count) % 2
+        held = held_with(alternation, alternation)
+    else:
+        # The first pass converts the source's difference at the sample before, and each later pass
+        # the held samples of the pass before. A sample depends only on the one before it, so every
+        # pass fixes at least one more sample, and the codes usually stop changing after two.
+        previous = side(+1)(instants - parameters.period) - side(-1)(instants - parameters.period)
+        levels = converted(previous)
+        for _ in range(count + 1):
+            held = held_with(reference_weight(COMMON_MODE + levels), reference_weight(COMMON_MODE - levels))
+            update = converted(np.concatenate([previous[:1], held[:-1]]))
+            if np.array_equal(update, levels):
+                break
+            levels = update
     held = gain * held + offset
     if noise:
         held = held + ktc_noise(parameters, count, generator)
@@ -228,13 +275,14 @@ INTERLEAVED_CYCLES, INTERLEAVED_COUNT = 911, 8192
 SEED = 20261223
 
 
-def sfdr_figures(parameters):
+def sfdr_figures(parameters, load="stress"):
     """The single tone of the sfdr bench, without noise or jitter, as the transistors are simulated."""
     tone = coherent_frequency(SFDR_CYCLES, SFDR_COUNT, parameters.period)
-    samples = held_samples(parameters, tone, SFDR_COUNT)
+    samples = held_samples(parameters, tone, SFDR_COUNT, load=load)
     power = power_spectrum(samples)
     return {
         "sfdr_db": sfdr_db(samples, SFDR_CYCLES),
+        "spur_bin": spur_bin(samples, SFDR_CYCLES),
         "image_dbc": 10 * math.log10(max(power[SFDR_COUNT // 2 - SFDR_CYCLES], 1e-30) / power[SFDR_CYCLES]),
         "hd3_dbc": 10 * math.log10(max(power[alias_bin(3 * SFDR_CYCLES, SFDR_COUNT)], 1e-30) / power[SFDR_CYCLES]),
     }

@@ -14,9 +14,9 @@ from bluewell.decks import ROOT, laid_in
 from bluewell.record import Record, RecordError
 from bluewell.sampling import HOLD_DELAY, held
 from bluewell.timeline import read_timeline
-from bluewell.well_gain import spiceinit
 
 DECKS = ROOT / "benches/model"
+OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 TIMEOUT = 3600
 SOURCE_RESISTANCE = 50.0
 
@@ -26,6 +26,12 @@ class BenchError(RuntimeError):
 
 
 # SIMULATION
+
+def spiceinit():
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    return "\n".join(lines + [f"osdi {models / name}.osdi" for name in OSDI]) + "\n"
+
 
 def deck(path, header, netlist, parameters=None, options=None):
     title, body = laid_in(Path(path).read_text(), Path(path).parent).split("\n", 1)
@@ -237,12 +243,16 @@ def fit_held_error(parameters, source, before, held_value, previous):
     return np.polynomial.polynomial.polyfit(source, held_value - modelled, 3).tolist()
 
 
-def characterise(folder, header, netlist, corner, mismatch):
-    """Runs the block simulations and returns the model's parameters."""
+def characterise(folder, header, netlist, corner, mismatch, jobs=2):
+    """Runs the block simulations, `jobs` of them at once where there are that many, and returns the model's parameters."""
     folder = Path(folder)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=max(jobs, 1)) as pool:
         track_run = pool.submit(simulate, folder, "track", deck(DECKS / "track.sp", header, netlist))
         channels_run = pool.submit(simulate, folder, "channels", deck(DECKS / "channels.sp", header, netlist)) if mismatch else None
+        if jobs < 2:
+            for run in (track_run, channels_run):
+                if run:
+                    run.result()
         # The noise deck's operating point fails at 27 C without a shunt. 1 Tohm on every node
         # left its figure at 100 C unchanged (100.726 uV at tt).
         noise_folder, noise_log = simulate(folder, "noise", deck(ROOT / "benches/noise.sp", header, netlist, options="rshunt=1e12"))

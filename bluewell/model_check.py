@@ -13,11 +13,12 @@ def main():
     try:
         folder, header, netlist, corner = model_bench.environment()
         with ThreadPoolExecutor(max_workers=1) as pool:
-            transistors = pool.submit(well_gain.simulate, folder / "sfdr", well_gain.deck(header, netlist, CHANNEL.read_text()))
+            stress = well_gain.deck(well_gain.STRESS, header, netlist, CHANNEL.read_text())
+            transistors = pool.submit(well_gain.simulate, folder / "sfdr", well_gain.STRESS, stress)
             parameters = model_bench.characterise(folder / "model", header, netlist, corner, mismatch=False)
             parameters.write(folder / "model_parameters.json")
             modelled = model.sfdr_figures(model.Parameters.read(folder / "model_parameters.json"))["sfdr_db"]
-            simulated = transistors.result()
+            simulated = transistors.result()["sfdr_db"]
     except (model_bench.BenchError, RecordError, model.ParameterError, OSError, subprocess.TimeoutExpired) as error:
         print(f"model check: {error}", file=sys.stderr)
         return 1

@@ -153,3 +153,65 @@ def test_sndr_of_a_tone_and_a_spur():
     samples = np.sin(2 * np.pi * 101 * n / count) + 0.01 * np.sin(2 * np.pi * 303 * n / count)
     assert sndr_db(samples, 101) == pytest.approx(40.0, abs=1e-9)
     assert sndr_db(samples, 303) == pytest.approx(-40.0, abs=1e-9)
+
+
+# CONVERTING LOAD
+
+def test_converted_levels():
+    differential = np.array([0.38, -0.06, 0.14, -0.38, 0.02, 0.5])
+    assert model.converted(differential) == pytest.approx([0.175, -0.025, 0.075, -0.175, 0.025, 0.175])
+
+
+def test_conversion_leaves_half_a_step_of_residue_in_eight_levels():
+    differential = np.linspace(-0.399, 0.399, 800)
+    levels = model.converted(differential)
+    assert np.all(np.abs(differential / 2 - levels) <= 0.025 + 1e-12)
+    assert np.unique(np.round(levels, 9)).size == 8
+    assert np.all(np.diff(levels) >= 0)
+    assert model.converted(-differential) == pytest.approx(-levels)
+
+
+def test_drive_and_plate_start_between_the_classes():
+    parameters = linear()
+    parameters.drive_mid, parameters.drive_slope = [0.9, 1.1], [0.1, 0.3]
+    parameters.plate_start_mid, parameters.plate_start_slope = [0.45, 0.75], [0.8, 0.9]
+    assert model.gate_drive(parameters, 1e-9, 0.7, 0.25) == pytest.approx(0.95 + 0.15 * 0.1)
+    assert model.plate_start(parameters, 0.5, 0.75) == pytest.approx(0.675 - 0.875 * 0.1)
+    assert model.reference_weight(0.575) == pytest.approx(0.4375)
+    assert model.gate_drive(parameters, 1e-9, 0.7, 1) == pytest.approx(1.1 + 0.3 * 0.1)
+
+
+def test_converting_load_starts_each_track_from_the_converted_sample():
+    """With the plate starting at the SAR's level and a track phase of two time constants, each held
+    difference keeps e**-2 of the distance from the converted previous sample to the input."""
+    parameters = linear()
+    parameters.track_time = 160e-12
+    parameters.plate_start_mid = list(model.REFERENCES)
+    count, cycles = 32, 57
+    frequency = model.coherent_frequency(cycles, 128, PERIOD)
+    converting = model.held_samples(parameters, frequency, count, load="converting")
+    stress = model.held_samples(parameters, frequency, count)
+
+    tau = 80e-12
+    decay = math.exp(-parameters.track_time / tau)
+    response = 1 / (1 + 1j * 2 * math.pi * frequency * tau)
+
+    def steady(t):
+        return 2 * model.AMPLITUDE * abs(response) * np.sin(2 * np.pi * frequency * t + np.angle(response))
+
+    expected, starts = [], []
+    previous = 2 * model.AMPLITUDE * math.sin(-2 * math.pi * frequency * PERIOD)
+    for n in range(count):
+        t = n * PERIOD
+        starts.append(2 * model.converted(previous))
+        previous = steady(t) + (starts[-1] - steady(t - parameters.track_time)) * decay
+        expected.append(previous)
+    assert converting == pytest.approx(expected, abs=1e-6)
+
+    # the stress load starts both plates alike, so the difference starts from zero
+    assert stress == pytest.approx(np.array(expected) - np.array(starts) * decay, abs=1e-6)
+
+
+def test_unknown_load_fails():
+    with pytest.raises(ValueError, match="no SAR load"):
+        model.held_samples(linear(), 1e8, 16, load="charge")

@@ -40,6 +40,29 @@ transistors (doc/sfdr_breakdown.md), comes out of the equation through the gate 
 final Vgs differs by a few millivolts after each reference, so R alternates, and the tracking
 current C dv/dt through it alternates with the samples.
 
+## The two SAR loads
+
+The benches load the plates with one of two stand-in SARs, and the model follows either. The
+stress stand-in drives both plates alike to 0.4 V and 0.8 V in turn, which is the case above. The
+converting stand-in (benches/sar_converting.sp) drives each plate to 0.6 V and then by three
+successive-approximation steps of 100, 50 and 25 mV, in opposite directions on the two sides, so
+that each plate ends within 25 mV of the level it held:
+
+    r_p = 0.6 + q(x),    r_n = 0.6 - q(x),    q(x) = s1 + s2 + s3,    s_k = step_k sgn(x/2 - s1 - ... - s_(k-1))
+
+where x is the held difference. The plate start is linear in the level r that the SAR leaves on
+the plate, because r reaches it through the array's capacitive divider once the bottom switch
+closes, and the final gate drive is taken as linear in the plate start. Both are therefore
+interpolated between the two reference classes of the track deck at the same previous sample:
+
+    w = (r - 0.4) / 0.4,    a(w) = (1 - w) a_0.4 + w a_0.8,    b(w) = (1 - w) b_0.4 + w b_0.8
+
+for the plate start and for the final drive alike. The stress load has w = 0 and 1 in turn on both
+sides. On the converting load w comes from the converted previous sample, which is the previous
+held difference of the model itself. The first pass converts the source at the previous instant,
+and each later pass converts the held samples of the pass before until the codes repeat. The held
+error e(x) is the same on both loads.
+
 ## Figures
 
 | Figure | Record |
@@ -50,7 +73,10 @@ current C dv/dt through it alternates with the samples.
 
 In corner runs, which have no mismatch, the four channels are equal and the interleaved figure is
 the single channel's. model_check runs the sfdr bench and the model's block simulations at tt in one
-command and prints the difference of the two SFDR figures.
+command and prints the difference of the two SFDR figures, both on the stress load. well_gain
+characterises the model at tt and ss_cold beside its own converting deck and prints the model's
+SFDR on the converting load (model_sfdr_converting_db) and its difference from the transistors'
+(model_error_converting_db, model less transistors).
 
 ## What the model leaves out
 
@@ -61,6 +87,10 @@ command and prints the difference of the two SFDR figures.
   measured at DC only.
 - Skew between channels, and any bandwidth mismatch between them: each channel of the interleaved
   record runs the same tracking equation.
+- How far the converting stand-in's plate falls short of its last reference. The model starts the
+  plate from the converted level, while the stand-in's switches leave it up to 74 mV short at tt
+  and 177 mV short at ss_cold (drive_end_gap_mv), so the measured plate starts differ from the
+  model's by 26 mV rms at tt and 42 mV rms at ss_cold.
 
 ## Results
 
@@ -81,3 +111,20 @@ agreement row model_agreement reads 0.46 dB at tt. The five mismatch samples at 
 interleaved SNDR of 62.9 to 68.0 dB, mean 65.4 dB, against a single-channel 67.8 to 68.6 dB; the
 offset spread of the four channels, 0.04 to 0.16 mV rms, sets the difference. The SNDR figures
 rest on the .noise estimates of kT/C noise (90 uV at tt) and of jitter (150 fs at tt).
+
+### Converting load
+
+From `signoff sim` of well_gain at tt and ss_cold (core extracted, the other cells on their
+schematics), model and transistors in the same run.
+
+| Corner | SFDR, model (dB) | Model's largest spur | SFDR, transistors (dB) | Transistors' largest spur | HD3, transistors (dBc) |
+|---|---|---|---|---|---|
+| tt | 89.8 | bin 43 (HD3) | 85.5 | bin 63 | -88.0 |
+| ss_cold | 77.0 | bin 14 (HD2) | 67.5 | bin 43 (HD3) | -67.5 |
+
+At tt the transistors' spurs lie between -85 and -92 dBc over many bins with no harmonic order,
+where doc/sfdr_breakdown.md puts the bench's numerical floor, so the model's 4.3 dB there says
+little. At ss_cold the model gives HD3 at -79.8 dBc against the transistors' -67.5 dBc. With the
+same parameters on the stress load the model's HD3 at ss_cold is -80.7 dBc, against -71.7 dBc on
+the transistors in the CI run above, where the image hid the difference. Most of the missing HD3
+therefore belongs to the model at the slow corner and not to the load.
