@@ -1,4 +1,4 @@
-awake sampler spurs at each well code: 109.375 MHz, 7 cycles in 16 samples, stand-in SAR
+awake sampler spurs at each well code: 109.375 MHz, 7 cycles in 16 samples, converting stand-in SAR
 * The trim word steps up from code 0 to code 7, one window of 32 cycles a code, and the last
 * window holds well_enable low so that the well sits at vdd. Each window settles for 16 cycles
 * and then holds 16 samples. The clock runs throughout, because the sampler takes about 20
@@ -61,19 +61,7 @@ vsine_n sine_n 0 sin(0 -0.2 {f_input} {t_input+2n} 0 0)
 rsource_p source_p in_p 50
 rsource_n source_n in_n 50
 
-* SAR STAND-IN, AS IN THE CHANNEL BENCHES
-vsar_supply sar_supply 0 {vdd}
-vsar sar 0 pulse(0 {vdd} {t_clock+period/2+2.1n} 60p 60p 0.45n {period})
-vsar_b sar_b 0 pulse({vdd} 0 {t_clock+period/2+2.1n} 60p 60p 0.45n {period})
-vreference reference 0 pulse(0.4 0.8 {t_clock+period/2} 60p 60p {period-60p} {2*period})
-xsar_np sample_p sar reference 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xsar_pp sample_p sar_b reference sar_supply sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xsar_nn sample_n sar reference 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xsar_pn sample_n sar_b reference sar_supply sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-cplate_p sample_p 0 20f
-cplate_n sample_n 0 20f
-ccomparator_p common_p 0 10f
-ccomparator_n common_n 0 10f
+.include sar_converting.sp
 
 * DEVICE UNDER TEST
 xdut vdd 0 in_p in_n clk ibias pd trim2 trim1 trim0 track_enable well_enable bottom_release clk_gated

@@ -109,6 +109,14 @@ def run_signoff(simulate, quick=False):
 
 # PROCESSES OUTSIDE SIGNOFF
 
+def absolute(line):
+    """An .include of the bench with its path made absolute, any other line as it is."""
+    words = line.split()
+    if len(words) == 2 and words[0].lower() == ".include":
+        return f".include {(BENCH.parent / words[1]).resolve()}"
+    return line
+
+
 def plain_deck(process, temp, vdd):
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     lines = BENCH.read_text().splitlines()
@@ -117,16 +125,14 @@ def plain_deck(process, temp, vdd):
               ".lib cornerRES.lib res_typ",
               ".lib cornerCAP.lib cap_typ",
               f".param vdd={vdd} process_id={PROCESS_IDS[process]}",
-              f".temp {temp}",
-              f".include {ROOT / 'spice' / 'bluewell_sampler.spice'}",
-              f".include {ROOT / 'benches' / 'sequencer_clock_load.sp'}"]
+              f".temp {temp}"]
     cells = []
     for cell in CELLS:
         text = (ROOT / "build" / "xschem" / f"{cell}.spice").read_text()
         text = text.replace("**.subckt", ".subckt").replace("**.ends", ".ends")
         cells.append("\n".join(line for line in text.splitlines() if line.strip() != ".end"))
     stdcells = pdk / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
+    body = [absolute(line) for line in lines[1:]]
     folder = BUILD / "plain" / f"{process}_{temp}c_{vdd}v"
     folder.mkdir(parents=True, exist_ok=True)
     init = (pdk / "libs.tech" / "ngspice" / ".spiceinit").read_text()
@@ -272,15 +278,16 @@ def write_record(runs, chosen, floor_result, quick=False):
 
 Written by scripts/trim.py (`make trim`, then `make trim-floor`) together with benches/trim_codes.sp.
 
-The SFDR of the channel at 111.3 MHz is set by the image of the input about half the clock rate, which comes from
-the bootstrap's gate drive alternating with the plate level that the SAR leaves behind, and then by the third
-harmonic of the tracking error (doc/sfdr_breakdown.md). The well acts on the harmonics through the PMOS switch's
-share of the pair's conductance and through its junctions, and does not reach the image. The trim criterion is
-therefore the largest harmonic of the held samples of the awake sampler at each code, with the image left out.
+The image of the input about half the clock rate comes from the bootstrap's gate drive following the plate level
+that the SAR leaves behind (doc/sfdr_breakdown.md). The well acts on the harmonics of the tracking error through
+the PMOS switch's share of the pair's conductance and through its junctions, and does not reach the image. The trim
+criterion is therefore the largest harmonic of the held samples of the awake sampler at each code, with the image
+left out.
 
-The sampler_spur bench (benches/sampler_spur.sp) runs the channel's analog part with the stand-in SAR and the
-sequencer's clock load, with a full-scale 109.375 MHz input (7 cycles in 16 samples, close to the 111.3 MHz of
-the specification, where 128 samples would be needed). The trim word steps through the eight codes and then
+The sampler_spur bench (benches/sampler_spur.sp) runs the channel's analog part with the converting stand-in SAR
+(benches/sar_converting.sp), which drives each plate towards the level it converted, and with the sequencer's
+clock load. Its input is a full-scale 109.375 MHz sine (7 cycles in 16 samples, close to the
+111.3 MHz of the specification, where 128 samples would be needed). The trim word steps through the eight codes and then
 holds the well at vdd, 16 samples a code after 16 cycles of settling (bluewell/spur_figures.py). In 16 samples
 HD2 to HD6 fall in bins 2, 5, 4, 3 and 6, the image in bin 1 and an alternating offset in bin 8. The harmonic is
 the largest of bins 2 to 6 against the fundamental. SFDR takes every bin.
@@ -292,8 +299,8 @@ sets a higher well and leaves more margin against forward bias, so ties go to it
 Over the eight codes the harmonic of one run spreads by at most {spread:.1f} dB.
 
 The well moves by at most {drift:.2f} mV within a record. The forward bias is the largest voltage of the inputs and
-sample plates over the well while the code is held, mostly the plate driven to 0.8 V by the stand-in SAR and
-kicked at the bottom phase's rise. Over every code and run it reaches {forward[0]:.3f} V (code {forward[1]}, {forward[2]})
+sample plates over the well while the code is held, mostly a plate driven to the top of its range by the stand-in
+SAR and kicked at the bottom phase's rise. Over every code and run it reaches {forward[0]:.3f} V (code {forward[1]}, {forward[2]})
 against the specification's 0.3 V, and the lowest well is {lowest[0]:.3f} V (code {lowest[1]}, {lowest[2]}) against its
 0.5 V floor.
 

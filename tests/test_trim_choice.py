@@ -56,3 +56,9 @@ def test_a_wider_resolution_merges_codes():
     harmonic = [-90.0, -90.0, -98.0, -90.0, -90.0, -90.0, -90.0, -91.0, -90.0]
     assert trim.choose([run("tt", harmonic)], 3.0) == {"tt": 2}
     assert trim.choose([run("tt", harmonic)], 8.1) == {"tt": 7}
+
+
+def test_plain_deck_includes_become_absolute():
+    assert trim.absolute(".include sar_converting.sp") == f".include {trim.ROOT / 'benches' / 'sar_converting.sp'}"
+    assert trim.absolute(".include ../spice/bluewell_sampler.spice") == f".include {trim.ROOT / 'spice' / 'bluewell_sampler.spice'}"
+    assert trim.absolute("vpd pd 0 0") == "vpd pd 0 0"
