@@ -55,7 +55,8 @@ test: setup
 
 # Both configurations run at once. The models configuration takes every core, because the drawn
 # core's two bandwidth runs end in its first quarter and would leave their cores idle after that.
-# The logs are printed once both runs have ended, and a failed run then fails the target.
+# The logs are printed once both runs have ended, and a failed run then fails the target. Each
+# run's CPU time is read from /proc while it runs and tabled at the end.
 CORE_JOBS ?= 2
 MODEL_JOBS ?= $(JOBS)
 
@@ -65,14 +66,18 @@ signoff: all
 		name=$$(basename $$config .toml); \
 		case $$name in bluewell_core) jobs=$(CORE_JOBS);; *) jobs=$(MODEL_JOBS);; esac; \
 		echo "signoff run $$config -j $$jobs"; \
-		( signoff run $$config -j $$jobs > $(BUILD)/logs/$$name.log 2>&1; echo $$? > $(BUILD)/logs/$$name.status ) & \
+		( $(PYTHON) scripts/cpu_monitor.py $(BUILD)/logs/$$name.cpu.tsv $(BUILD)/signoff/$$name -- signoff run $$config -j $$jobs \
+			> $(BUILD)/logs/$$name.log 2>&1; echo $$? > $(BUILD)/logs/$$name.status ) & \
 		pids="$$pids $$!"; \
 	done; wait $$pids; \
 	failed=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		echo "==== signoff run $$config"; cat $(BUILD)/logs/$$name.log; \
 		test "$$(cat $(BUILD)/logs/$$name.status)" = 0 || failed=1; \
-	done; exit $$failed
+	done; \
+	echo "==== CPU minutes of the sign-off runs"; \
+	$(PYTHON) scripts/run_times.py $(BUILD)/logs/*.cpu.tsv || failed=1; \
+	exit $$failed
 
 check: setup all test signoff
 

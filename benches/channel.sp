@@ -47,11 +47,14 @@ vsine_n sine_n 0 sin(-0.2 -0.2 {f_sine} {t_sine} 0 -90)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(pd) v(ready) v(sample_p) v(sample_n) v(common_p) v(common_n) v(source_p) v(source_n) v(in_p) v(in_n) v(vdd)
-+ v(xdut.xanalog.bottom) v(xdut.xanalog.well) v(xdut.xanalog.vcm) v(xdut.xanalog.gate_p) v(xdut.xanalog.gate_n)
+save v(clk) v(pd) v(ready) v(sample_p) v(sample_n) v(common_p) v(common_n) v(source_p) v(source_n) v(vdd)
++ v(xdut.xanalog.bottom) v(xdut.xanalog.well) v(xdut.xanalog.vcm)
 + v(xdut.xanalog.xboot_p.boot_top) v(xdut.xanalog.xboot_p.boot_bottom) v(xdut.xanalog.xboot_n.boot_top) v(xdut.xanalog.xboot_n.boot_bottom)
 + v(xdut.xanalog.track) i(vvdd)
-tran 10p $&t_end 0 25p
+listing > netlist.txt
+listing e > netlist_flat.txt
+shell PYTHONPATH=$ROOT python3 -m bluewell.junctions run tran 10p $&t_end 0 25p
+source junctions_run.cmd
 echo "period $&period" > timeline.txt
 echo "t_wake $&t_wake" >> timeline.txt
 echo "t_step $&t_step" >> timeline.txt
@@ -80,12 +83,10 @@ let bottom = v(xdut.xanalog.bottom)
 let track = v(xdut.xanalog.track)
 let well = v(xdut.xanalog.well)
 let vcm = v(xdut.xanalog.vcm)
-let gate_p = v(xdut.xanalog.gate_p)
-let gate_n = v(xdut.xanalog.gate_n)
 let boot_top_p = v(xdut.xanalog.xboot_p.boot_top)
 let boot_bottom_p = v(xdut.xanalog.xboot_p.boot_bottom)
 let boot_top_n = v(xdut.xanalog.xboot_n.boot_top)
 let boot_bottom_n = v(xdut.xanalog.xboot_n.boot_bottom)
-wrdata channel.txt vdd clk pd ready bottom track sample_p sample_n common_p common_n source_p source_n in_p in_n well vcm gate_p gate_n boot_top_p boot_bottom_p boot_top_n boot_bottom_n
+wrdata channel.txt vdd clk pd ready bottom track sample_p sample_n common_p common_n source_p source_n well vcm boot_top_p boot_bottom_p boot_top_n boot_bottom_n
 .endc
 .end

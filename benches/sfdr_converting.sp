@@ -33,25 +33,18 @@ vsine_n sine_n 0 sin(0 -0.2 {f_input} {t_input+2n} 0 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(pd) v(ready) v(sample_p) v(sample_n) v(common_p) v(common_n) v(source_p) v(source_n) v(in_p) v(in_n) v(vdd)
-+ v(xdut.bottom) v(xdut.well) v(xdut.vcm) v(xdut.gate_p) v(xdut.gate_n)
-+ v(xdut.xboot_p.boot_top) v(xdut.xboot_p.boot_bottom) v(xdut.xboot_n.boot_top) v(xdut.xboot_n.boot_bottom) v(xdut.track)
-+ v(sar) v(reference_p) v(reference_n)
-tran 10p $&t_end 0 25p
+save v(clk) v(pd) v(ready) v(sample_p) v(sample_n) v(common_p) v(common_n) v(source_p) v(source_n) v(vdd)
++ v(xdut.bottom) v(xdut.track) v(sar) v(reference_p) v(reference_n)
+listing > netlist.txt
+listing e > netlist_flat.txt
+shell PYTHONPATH=$ROOT python3 -m bluewell.junctions run tran 10p $&t_end 0 25p
+source junctions_run.cmd
 echo "period $&period" > timeline.txt
 echo "t_wake $&t_wake" >> timeline.txt
 echo "t_record $&t_record" >> timeline.txt
 
 let bottom = v(xdut.bottom)
 let track = v(xdut.track)
-let well = v(xdut.well)
-let vcm = v(xdut.vcm)
-let gate_p = v(xdut.gate_p)
-let gate_n = v(xdut.gate_n)
-let boot_top_p = v(xdut.xboot_p.boot_top)
-let boot_bottom_p = v(xdut.xboot_p.boot_bottom)
-let boot_top_n = v(xdut.xboot_n.boot_top)
-let boot_bottom_n = v(xdut.xboot_n.boot_bottom)
-wrdata sfdr_converting.txt vdd clk pd ready bottom track sample_p sample_n common_p common_n source_p source_n in_p in_n well vcm gate_p gate_n boot_top_p boot_bottom_p boot_top_n boot_bottom_n sar reference_p reference_n
+wrdata sfdr_converting.txt vdd clk pd ready bottom track sample_p sample_n common_p common_n source_p source_n sar reference_p reference_n
 .endc
 .end

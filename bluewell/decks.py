@@ -7,9 +7,11 @@ CHANNEL = ROOT / "spice/bluewell_sampler.spice"
 
 
 def laid_in(text, folder, channel=None):
-    """`text` with every .include laid in, relative to `folder`; the channel netlist becomes `channel` where given."""
+    """`text` with every .include laid in, relative to `folder`, and $ROOT set as signoff sets it.
+
+    The channel netlist becomes `channel` where given."""
     lines = []
-    for line in text.splitlines():
+    for line in text.replace("$ROOT", str(ROOT)).splitlines():
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include":
             target = (Path(folder) / words[1]).resolve()

@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from bluewell import model, model_bench, sfdr_figures
+from bluewell import junctions, model, model_bench, sfdr_figures
 from bluewell.decks import CHANNEL, ROOT, laid_in
 from bluewell.model_bench import spiceinit
 from bluewell.record import Record, RecordError
@@ -44,7 +44,9 @@ def simulate(folder, bench, text):
     if done.returncode != 0:
         raise RecordError(f"{folder}: ngspice exited with {done.returncode}")
     record = Record.read(folder / f"{bench.stem}.txt")
-    return sfdr_figures.figures(record, read_timeline(folder / "timeline.txt", ["period", "t_record"]))
+    result = sfdr_figures.figures(record, read_timeline(folder / "timeline.txt", ["period", "t_record"]))
+    result["forward_bias_v"] = junctions.figures(folder, ["run"])["forward_bias_v"]
+    return result
 
 
 def modelled(folder, header, netlist, corner):
@@ -92,6 +94,7 @@ def main():
         "converting_read_to_drive_ps": trimmed["read_to_drive_ps"],
         "converting_drive_to_bottom_rise_ps": trimmed["drive_to_bottom_rise_ps"],
         "drive_end_gap_mv": trimmed["drive_end_gap_mv"],
+        "converting_forward_bias_v": trimmed["forward_bias_v"],
     }
     if "tied" in results:
         tied = results["tied"]

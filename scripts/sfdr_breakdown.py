@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bluewell.junctions import forward_bias  # noqa: E402
+from bluewell import junctions  # noqa: E402
 from bluewell.record import Record, RecordError  # noqa: E402
 from bluewell.sampling import bottom_falls, held, supply_level  # noqa: E402
 from bluewell.spectrum import power_spectrum, sfdr_db, spur_bin  # noqa: E402
@@ -232,10 +232,26 @@ def netlist_core(netlist, edits):
     return netlist[:match.start()] + core + netlist[match.end():]
 
 
+DIAGNOSTIC_NODES = {"in_p": "in_p", "in_n": "in_n", "well": "xdut.well", "vcm": "xdut.vcm", "gate_p": "xdut.gate_p",
+                    "gate_n": "xdut.gate_n", "boot_top_p": "xdut.xboot_p.boot_top", "boot_bottom_p": "xdut.xboot_p.boot_bottom",
+                    "boot_top_n": "xdut.xboot_n.boot_top", "boot_bottom_n": "xdut.xboot_n.boot_bottom"}
+
+
+def diagnostic_nodes(body):
+    """The sfdr deck saving and writing the inner nodes that the breakdown reads, beside the bench's own."""
+    saves = " ".join(f"v({node})" for node in DIAGNOSTIC_NODES.values())
+    lets = "\n".join(f"let {name} = v({node})" for name, node in DIAGNOSTIC_NODES.items() if name != node)
+    body = replace(body, "listing > netlist.txt", f"save {saves}\nlisting > netlist.txt")
+    body = replace(body, "wrdata sfdr.txt", f"{lets}\nwrdata sfdr.txt {' '.join(DIAGNOSTIC_NODES)}")
+    return body
+
+
 def build_deck(name, header, netlist_path, folder):
     label, deck_edits, netlist_edits = VARIANTS.get(name) or sized_variant(name)
     channel = CHANNEL.read_text()
-    title, body = laid_in(ROOT / "benches/sfdr.sp", channel).split("\n", 1)
+    bench = ROOT / "benches/sfdr.sp"
+    title, body = laid_in(bench.read_text(), bench.parent, channel).split("\n", 1)
+    body = diagnostic_nodes(body)
     for edit in deck_edits:
         body = edit(body)
     if label:
@@ -331,8 +347,7 @@ def analyse(folder, cycles):
                         ("vcm", record.at("vcm", before)), ("well", record.at("well", before))):
         result[f"alternating_{name}_mv"] = 1e3 * abs(float(np.mean(value * alternate)))
 
-    result["forward_bias_v"], groups = forward_bias(record)
-    result.update({f"forward_bias_{group}_v": value for group, value in groups.items()})
+    result.update(junctions.figures(folder, ["run"]))
 
     well = record.at("well", falls)
     result["well_mean_v"] = float(np.mean(well))

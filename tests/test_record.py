@@ -2,7 +2,6 @@ import numpy as np
 import pytest
 
 from bluewell import post, sfdr_figures
-from bluewell.junctions import forward_bias
 from bluewell.record import Record, RecordError
 from bluewell.timeline import read_timeline
 
@@ -59,17 +58,6 @@ def test_timeline(tmp_path):
 def test_post_fails_on_a_missing_record(tmp_path, capsys):
     assert post.run("sfdr", sfdr_figures.figures, ["period"], folder=tmp_path) == 1
     assert "no such record" in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_forward_bias_takes_the_worst_junction_in_either_order(order):
-    time = np.array([0.0, 1.0, 2.0])
-    low, high = np.array([0.0, 0.2, 0.0]), np.array([0.0, 0.35, 0.0])
-    first, second = (low, high)[::order]
-    rec = record(time, {"a": first, "b": second, "well": np.zeros(3), "n": np.array([0.0, -0.1, 0.0])})
-    worst, groups = forward_bias(rec, [("a", "well"), ("b", "well"), (None, "n")])
-    assert worst == pytest.approx(0.35)
-    assert groups == pytest.approx({"well": 0.35, "substrate": 0.1})
 
 
 def test_edge_step_reads_only_the_steps_near_clock_edges():
