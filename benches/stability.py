@@ -41,9 +41,12 @@ cm_open = open_loop(subckt(netlist, "cm_buffer"), "cm_buffer_open", ["feedback"]
 well_open = open_loop(subckt(netlist, "well_bias"), "well_bias_open", ["gate_drive", "drive_in"],
                       "gate_drive", "well", "drive_in")
 
+trim_table = os.path.abspath("benches/trim_codes.sp")
+
 deck = f"""Loop gain of the cm_buffer and the well follower
 .include {os.environ["SIGNOFF_HEADER"]}
 .include {os.environ["SIGNOFF_NETLIST"]}
+.include {trim_table}
 {cm_open}
 {well_open}
 
@@ -55,8 +58,17 @@ Vpd pd 0 0
 Iin vdd ibias 20u
 Xbias vdd vss ibias pd ibias_well ibias_cm bias_gen
 
-* WELL FOLLOWER, LOWEST CODE, LOOP OPEN AT THE OUTPUT GATE
-Xwell vdd vss ibias_well vss vss vss vdd well vref_cm drive drive_in well_bias_open
+* WELL FOLLOWER, LOOP OPEN AT THE OUTPUT GATE
+* Code 0 first, then the process's own code from the trim table.
+.param code2=0 code1=0 code0=0
+.csparam chosen2={{trim2}}
+.csparam chosen1={{trim1}}
+.csparam chosen0={{trim0}}
+.csparam chosen_code={{trim_code}}
+Vtrim2 trim2 0 {{code2 * vdd}}
+Vtrim1 trim1 0 {{code1 * vdd}}
+Vtrim0 trim0 0 {{code0 * vdd}}
+Xwell vdd vss ibias_well trim2 trim1 trim0 vdd well vref_cm drive drive_in well_bias_open
 Lwell drive drive_in 1G
 Cwell drive_in well_inject 1
 Vwell well_inject 0 dc 0 ac {{inject_well}}
@@ -116,13 +128,41 @@ ac dec 40 1k 10g
 let loop = -v(drive) / v(drive_in)
 let gain_db = db(loop)
 let phase_deg = 180 / pi * cph(loop)
-meas ac ugf_well when gain_db=0 fall=1
-meas ac phase_well find phase_deg when gain_db=0 fall=1
-let pm_well = 180 + phase_well
-let ugf_well_mhz = ugf_well / 1e6
-set pm_well = "$&pm_well"
-set ugf_well_mhz = "$&ugf_well_mhz"
-let dc_gain_well = gain_db[0]
+meas ac ugf_code0 when gain_db=0 fall=1
+meas ac phase_code0 find phase_deg when gain_db=0 fall=1
+let pm_code0 = 180 + phase_code0
+let ugf_code0_mhz = ugf_code0 / 1e6
+let dc_gain_code0 = gain_db[0]
+set pm_code0 = "$&pm_code0"
+set ugf_code0_mhz = "$&ugf_code0_mhz"
+set dc_gain_code0 = "$&dc_gain_code0"
+
+alterparam code2 = $&chosen2
+alterparam code1 = $&chosen1
+alterparam code0 = $&chosen0
+reset
+ac dec 40 1k 10g
+let loop = -v(drive) / v(drive_in)
+let gain_db = db(loop)
+let phase_deg = 180 / pi * cph(loop)
+meas ac ugf_chosen when gain_db=0 fall=1
+meas ac phase_chosen find phase_deg when gain_db=0 fall=1
+let pm_chosen = 180 + phase_chosen
+let ugf_chosen_mhz = ugf_chosen / 1e6
+let dc_gain_chosen = gain_db[0]
+set pm_chosen = "$&pm_chosen"
+set ugf_chosen_mhz = "$&ugf_chosen_mhz"
+set dc_gain_chosen = "$&dc_gain_chosen"
+
+* The lower margin of the two codes stands for the follower, with its own UGF and gain.
+set pm_well = $pm_code0
+set ugf_well_mhz = $ugf_code0_mhz
+set dc_gain_well = $dc_gain_code0
+if $pm_chosen < $pm_code0
+  set pm_well = $pm_chosen
+  set ugf_well_mhz = $ugf_chosen_mhz
+  set dc_gain_well = $dc_gain_chosen
+end
 
 let pm_cm = $pm_connected
 if $pm_open < pm_cm
@@ -135,7 +175,14 @@ echo cm_buffer_ugf_connected_mhz = $ugf_connected_mhz
 echo cm_buffer_ugf_disconnected_mhz = $ugf_open_mhz
 echo well_buffer_pm_deg = $pm_well
 echo well_buffer_ugf_mhz = $ugf_well_mhz
-echo well_buffer_dc_gain_db = $&dc_gain_well
+echo well_buffer_dc_gain_db = $dc_gain_well
+echo well_buffer_pm_code0_deg = $pm_code0
+echo well_buffer_pm_chosen_deg = $pm_chosen
+echo well_buffer_ugf_code0_mhz = $ugf_code0_mhz
+echo well_buffer_ugf_chosen_mhz = $ugf_chosen_mhz
+echo well_buffer_dc_gain_code0_db = $dc_gain_code0
+echo well_buffer_dc_gain_chosen_db = $dc_gain_chosen
+echo well_buffer_chosen_code = $&chosen_code
 .endc
 .end
 """
@@ -148,5 +195,5 @@ with open(os.path.join(run_dir, "ngspice.log"), "w") as f:
     f.write(result.stdout + result.stderr)
 figures = [line for line in result.stdout.splitlines() if re.match(r"^\w+ = [-+0-9.eE]+$", line.strip())]
 print("\n".join(figures))
-if result.returncode != 0 or len(figures) != 8 or re.search(r"^Error", result.stdout + result.stderr, re.M):
+if result.returncode != 0 or len(figures) != 15 or re.search(r"^Error", result.stdout + result.stderr, re.M):
     sys.exit("stability: ngspice failed, see ngspice.log")
