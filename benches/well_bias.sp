@@ -8,7 +8,11 @@ Iin vdd ibias 20u
 Xbias vdd vss ibias pd ibias_well ibias_cm bias_gen
 
 * TRIM WORD
+.include trim_codes.sp
 .param b2=0 b1=0 b0=0
+.csparam chosen2={trim2}
+.csparam chosen1={trim1}
+.csparam chosen0={trim0}
 Vt2 trim2 0 {b2*vdd}
 Vt1 trim1 0 {b1*vdd}
 Vt0 trim0 0 {b0*vdd}
@@ -51,7 +55,9 @@ set num_threads=1
 save v(well) v(vref_cm) v(vdd) v(well_wake) v(vcm_wake)
 
 * Run the wake first, at the corner's supply and the lowest code of the static copy.
-tran 10p 500n 0 20p
+* The track_b edges are breakpoints, so the dips at track start keep their fine
+* steps under a 200 ps cap.
+tran 10p 500n 0 200p
 let target = v(well)[0]
 let well_deviation = abs(v(well_wake) - target)
 meas tran well_low min v(well_wake) from=148n to=500n
@@ -164,19 +170,38 @@ if $well7 < well_min
 end
 echo well_min_v = $&well_min
 
-* Code 0 at both supply ends; the enable follows vdd.
+* Code 0 and then the process's own code, each at both supply ends. The
+* whole deck is re-read at each supply, so that the trim word follows vdd as
+* the enable does.
 alterparam b2 = 0
 alterparam b1 = 0
 alterparam b0 = 0
+alterparam vdd = 1.08
 reset
-alter vdd dc = 1.08
 op
 set well_low = $&v(well)
-alter vdd dc = 1.32
+alterparam vdd = 1.32
+reset
 op
 set well_high = $&v(well)
 let shift = 1000 * ($well_high - $well_low)
 echo well_supply_shift_mv = $&shift
+
+alterparam b2 = $&chosen2
+alterparam b1 = $&chosen1
+alterparam b0 = $&chosen0
+alterparam vdd = 1.08
+reset
+op
+set chosen_low = $&v(well)
+alterparam vdd = 1.32
+reset
+op
+set chosen_high = $&v(well)
+let shift_chosen = 1000 * ($chosen_high - $chosen_low)
+echo well_chosen_low_v = $chosen_low
+echo well_chosen_high_v = $chosen_high
+echo well_supply_shift_chosen_mv = $&shift_chosen
 .endc
 
 .end
