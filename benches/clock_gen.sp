@@ -42,8 +42,10 @@ xboot_hold_p1 vdd hold vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xboot_hold_n2 0 hold 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xboot_hold_p2 vdd hold vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 
-.option method=gear reltol=1e-4
-.tran 2p {stop}
+* A tight truncation-error tolerance in place of a 2 ps step cap: the edges keep
+* their fine steps, the flat stretches between them do not.
+.option method=gear reltol=1e-4 trtol=0.1
+.tran 2p {stop} 0 50p
 
 .control
 set num_threads=1
