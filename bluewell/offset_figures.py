@@ -7,7 +7,7 @@ import numpy as np
 from bluewell import post
 from bluewell.sampling import bottom_falls, held, need, supply_level
 
-SAMPLES = 8
+SAMPLES = 4
 
 
 def figures(record, timeline):
