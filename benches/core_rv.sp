@@ -24,7 +24,7 @@ vtrim0 trim0 0 {bit0 * vdd}
 venable well_enable 0 {well_code > 7.5 ? 0 : vdd}
 vbuffer_load ibias_cm 0 0.6
 xbias vdd 0 ibias pd ibias_well ibias_cm bias_gen
-xwell vdd 0 ibias_well trim2 trim1 trim0 well_enable well vref_cm well_bias
+xwell vdd 0 ibias_well pd trim2 trim1 trim0 well_enable well vref_cm well_bias
 
 * PHASES, 60 PS EDGES, 4 NS PERIOD
 vhold hold_source 0 pulse(0 {vdd} 0.15n 60p 60p 1.59n 4n)

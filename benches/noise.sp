@@ -10,7 +10,7 @@ bluewell_sampler noise: track-mode noise held on the arrays, an estimate from .n
 
 * BLOCKS IN THE TRACK STATE
 xbias vdd 0 ibias 0 ibias_well ibias_cm bias_gen
-xwell vdd 0 ibias_well trim2 trim1 trim0 vdd well vref_cm well_bias
+xwell vdd 0 ibias_well 0 trim2 trim1 trim0 vdd well vref_cm well_bias
 xcm vdd 0 ibias_cm vref_cm 0 vcm cm_buffer
 xboot_p vdd 0 in_p track track_b hold gate_p bootstrap
 xboot_n vdd 0 in_n track track_b hold gate_n bootstrap

@@ -68,7 +68,7 @@ Xbias vdd vss ibias pd ibias_well ibias_cm bias_gen
 Vtrim2 trim2 0 {{code2 * vdd}}
 Vtrim1 trim1 0 {{code1 * vdd}}
 Vtrim0 trim0 0 {{code0 * vdd}}
-Xwell vdd vss ibias_well trim2 trim1 trim0 vdd well vref_cm drive drive_in well_bias_open
+Xwell vdd vss ibias_well pd trim2 trim1 trim0 vdd well vref_cm drive drive_in well_bias_open
 Lwell drive drive_in 1G
 Cwell drive_in well_inject 1
 Vwell well_inject 0 dc 0 ac {{inject_well}}

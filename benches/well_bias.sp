@@ -19,7 +19,7 @@ Vt0 trim0 0 {b0*vdd}
 Venable well_enable vdd 0
 
 * DEVICE
-Xwell vdd vss ibias_well trim2 trim1 trim0 well_enable well vref_cm well_bias
+Xwell vdd vss ibias_well pd trim2 trim1 trim0 well_enable well vref_cm well_bias
 
 * WAKE FROM POWER-DOWN, LOWEST CODE
 * pd falls at 20 ns, the switch gates toggle from cycle 16 and well_enable rises at cycle 32.
@@ -29,7 +29,7 @@ Vpd_wake pd_wake 0 pwl(0 {vdd} {wake} {vdd} {wake + 60p} 0)
 Venable_wake enable_wake 0 pwl(0 0 {wake + 128n} 0 {wake + 128n + 60p} {vdd})
 Vtrack_b track_b_wake 0 pulse({vdd} 0 {wake + 64n} 60p 60p 1.94n 4n)
 Xbias_wake vdd vss ibias_wake pd_wake ibias_well_wake ibias_cm_wake bias_gen
-Xwell_wake vdd vss ibias_well_wake vss vss vss enable_wake well_wake vref_cm_wake well_bias
+Xwell_wake vdd vss ibias_well_wake pd_wake vss vss vss enable_wake well_wake vref_cm_wake well_bias
 Xcm_wake vdd vss ibias_cm_wake vref_cm_wake pd_wake vcm_wake cm_buffer
 
 * CORE PMOS SWITCHES ON THE WELL

@@ -14,7 +14,7 @@ xclock vdd vss clk pd track_enable bottom_release clk_gated track track_b bottom
 
 * BIAS
 xbias vdd vss ibias pd ibias_well ibias_cm bias_gen
-xwell vdd vss ibias_well trim2 trim1 trim0 well_enable well vref_cm well_bias
+xwell vdd vss ibias_well pd trim2 trim1 trim0 well_enable well vref_cm well_bias
 xcm vdd vss ibias_cm vref_cm pd vcm cm_buffer
 
 * SAMPLING

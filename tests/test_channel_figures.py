@@ -87,7 +87,7 @@ def test_late_ready_fails_clearly():
 
 
 def test_tie_well_moves_only_the_core_well():
-    channel_text = "xwell vdd vss ibias_well trim2 trim1 trim0 well_enable well vref_cm well_bias\n" \
+    channel_text = "xwell vdd vss ibias_well pd trim2 trim1 trim0 well_enable well vref_cm well_bias\n" \
         "xcore vdd vss in_p in_n gate_p gate_n track_b bottom vcm well sample_p sample_n common_p common_n core\n"
     tied = tie_well(channel_text)
     assert "vcm vdd sample_p" in tied and "well_enable well vref_cm" in tied

@@ -7,12 +7,13 @@ E {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -520 0 0 {name=p3 lab=ibias}
-C {ipin.sym} -400 -480 0 0 {name=p4 lab=trim2}
-C {ipin.sym} -400 -440 0 0 {name=p5 lab=trim1}
-C {ipin.sym} -400 -400 0 0 {name=p6 lab=trim0}
-C {ipin.sym} -400 -360 0 0 {name=p7 lab=well_enable}
-C {opin.sym} -400 -320 0 0 {name=p8 lab=well}
-C {opin.sym} -400 -280 0 0 {name=p9 lab=vref_cm}
+C {ipin.sym} -400 -480 0 0 {name=p4 lab=pd}
+C {ipin.sym} -400 -440 0 0 {name=p5 lab=trim2}
+C {ipin.sym} -400 -400 0 0 {name=p6 lab=trim1}
+C {ipin.sym} -400 -360 0 0 {name=p7 lab=trim0}
+C {ipin.sym} -400 -320 0 0 {name=p8 lab=well_enable}
+C {opin.sym} -400 -280 0 0 {name=p9 lab=well}
+C {opin.sym} -400 -240 0 0 {name=p10 lab=vref_cm}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPdiode l=0.5u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=xdiode}
 C {lab_pin.sym} -20 0 2 0 {name=l2 sig_type=std_logic lab=ibias}
@@ -519,3 +520,9 @@ C {lab_pin.sym} 2380 2750 2 0 {name=l332 sig_type=std_logic lab=well_enable_b}
 C {lab_pin.sym} 2420 2780 0 0 {name=l333 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 2750 0 0 {name=l334 sig_type=std_logic lab=vss}
 T {clears the delay at once, no slow edge in pd} 2440 2690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MNinputoff l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 0 {name=l335 sig_type=std_logic lab=input}
+C {lab_pin.sym} -20 3000 2 0 {name=l336 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 20 3030 0 0 {name=l337 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 3000 0 0 {name=l338 sig_type=std_logic lab=vss}
+T {smallest device, empties Cinput in 2 ns} 40 2940 0 0 0.2 0.2 {}
