@@ -80,3 +80,27 @@ C {lab_pin.sym} 580 500 2 0 {name=l44 sig_type=std_logic lab=pd_b}
 C {lab_pin.sym} 620 530 0 0 {name=l45 sig_type=std_logic lab=ibias_cm}
 C {lab_pin.sym} 620 500 0 0 {name=l46 sig_type=std_logic lab=vdd}
 T {shuts the cm_buffer mirror in pd} 640 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 750 0 0 {name=Cdiodehold model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 720 0 0 {name=l47 sig_type=std_logic lab=xdiode}
+C {lab_pin.sym} 0 780 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {75 fF, holds xdiode above vss when pd parks the gates} 40 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 750 0 0 {name=Cwellhold model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 720 0 0 {name=l49 sig_type=std_logic lab=xwell}
+C {lab_pin.sym} 300 780 0 0 {name=l50 sig_type=std_logic lab=vss}
+T {75 fF, holds xwell above vss when pd parks the gates} 340 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 750 0 0 {name=Ccmhold model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 720 0 0 {name=l51 sig_type=std_logic lab=xcm}
+C {lab_pin.sym} 600 780 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {75 fF, holds xcm above vss when pd parks the gates} 640 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 750 0 0 {name=Cdiodewire model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 900 720 0 0 {name=l53 sig_type=std_logic lab=xdiode}
+C {lab_pin.sym} 900 780 0 0 {name=l54 sig_type=std_logic lab=vss}
+T {xdiode route to its cap} 940 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 750 0 0 {name=Cwellwire model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1200 720 0 0 {name=l55 sig_type=std_logic lab=xwell}
+C {lab_pin.sym} 1200 780 0 0 {name=l56 sig_type=std_logic lab=vss}
+T {xwell route to its cap} 1240 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 750 0 0 {name=Ccmwire model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1500 720 0 0 {name=l57 sig_type=std_logic lab=xcm}
+C {lab_pin.sym} 1500 780 0 0 {name=l58 sig_type=std_logic lab=vss}
+T {xcm route to its cap} 1540 690 0 0 0.2 0.2 {}
