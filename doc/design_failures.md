@@ -233,3 +233,59 @@ supply from zero instead. The first ramped track deck released the well with the
 well dipped to 0.53 V and had not settled by the end of the staircase (0.30 V at ss_cold). The well
 is now released four cycles after the clock starts, as the sequencer releases it, and the staircase
 starts sixteen cycles in.
+
+## junctions: a hand-kept list missed the bootstrap's floating well
+The forward-bias figure read seventeen junctions named by hand on the plates, inputs, well and
+bootstrap gate. It left out MPrelease's p+ source at vdd in the boot_top n-well, which sags
+while the charge pump is stopped. Read from the simulated netlist, that junction reaches
+0.75 V at tt in the channel bench's supply ramp, where the old figure read 0.10 V. The figure
+now lists every drain, source and n-well of the analog cells from ngspice's own expanded
+listing (bluewell/junctions.py).
+
+## well_bias: replica input floating after pd
+In power-down the string, and with it the replica's source `level`, fall to vss within
+nanoseconds, while the replica's gate and drain `input` (Cinput) had no path left and stayed at
+0.4 to 0.5 V. MPreplica's drain junction was forward-biased by 0.38 to 0.44 V at every corner
+for the whole sleep. well_bias now takes pd, and a minimum NMOS empties `input` only in
+power-down, so the replica still presets it while well_enable is low during the wake.
+
+## bias_gen: self-cascode midpoints kicked below vss
+When MNpark drives the self-cascode gates to vss at pd entry, both devices turn off and the
+midpoints couple down by up to 0.25 V (ss, 1.32 V, 0 C). A pd-gated clamp on each midpoint held
+them but raised the power-down current at ff_hot from 4.00 to 4.82 uA, because it removed the
+stack under the outputs that sit at vdd asleep. A 75 fF cap_cmim on each midpoint holds them
+within 0.10 V of vss and draws nothing.
+
+## sleep bench: floating plates defeat the operating point
+The first sleep deck left the array plates floating, as they are when the SAR's switches are
+open. A plate then carries only femtoamperes of leakage beside the 55 mohm series resistors of
+its sixteen unit capacitors, and the operating point failed after gmin and source stepping at
+every corner, ngspice falling back to a transient. The core alone converged with one unit
+capacitor a side and failed with two. The SAR's switches hold its plates while it idles, so the
+bench holds them through the stand-in's switches at 0.4 V and at 0.8 V, and runs at reltol
+1e-2 with abstol 1e-14, which gives the levels of reltol 1e-3 and tighter tolerances within
+1 uV at tt.
+
+## converting stand-in: the plates converted without their common nodes
+The first converting stand-in converted each plate's voltage. With the common nodes floating,
+the plates drop by up to 0.2 V as the sampling switches open, and not alike on the two sides, so
+the codes were wrong. It now converts each array's plate less its common node.
+
+## converting stand-in: plates short of the converted level
+The stand-in keeps the stress stand-in's switches and its 0.45 ns window, and those settle the
+array with a time constant near 0.4 ns. The plates end up to 74 mV short of the last reference
+at tt and 177 mV at ss_cold (drive_end_gap_mv). A longer window needs the sampling instant
+earlier in the clock period, so the case stays in the pending list.
+
+## offset bench: the well enabled with the supply
+The offset bench raised well_enable with the supply, so the well climbed from 0 V and the
+input-side PMOS junctions were forward-biased by up to 0.6 V for the first 50 ns. The bench now
+enables the well after the supply is up, and starts the clock at 150 ns, once the bias, vref_cm
+and the well have settled.
+
+## well_bias: follower out of headroom at code 7
+At ss_hot and 1.08 V the output PMOS's degeneration node sits at 1.016 V against a well of
+0.977 V at code 7, so the device is in triode and the loop gain falls to 15.9 dB (38.8 dB at
+code 0). The well then follows the supply, 30.3 mV from 1.08 to 1.32 V against 25 mV. A smaller
+degeneration resistor, a wider output PMOS or lower top taps would mend it, and each moves the
+trim, so the row stays pending until the codes are ranked again.
