@@ -29,9 +29,9 @@ vvdd vdd 0 {vdd}
 vpd pd 0 {vdd}
 ibias 0 ibias 20u
 
-* INPUT AT BOTH ENDS OF ITS RANGE
-vsource_p source_p 0 0.8
-vsource_n source_n 0 0.4
+* INPUT AT BOTH ENDS OF ITS RANGE, -0.4 V AS THE CHANNEL BENCH SLEEPS
+vsource_p source_p 0 0.4
+vsource_n source_n 0 0.8
 
 .control
 set num_threads=1
