@@ -1,4 +1,4 @@
-bluewell_sampler sleep: operating points in power-down, clock held low and high, plates held at both ends
+bluewell_sampler sleep: operating points in power-down, clock held low and then high
 
 * A node that floats asleep settles through leakage over far longer than any transient can
 * afford, so its long-sleep level is taken from operating points.
@@ -8,11 +8,6 @@ bluewell_sampler sleep: operating points in power-down, clock held low and high,
 
 .include channel_fixture.sp
 .include sar_stress.sp
-
-* Newton stops short of the reltol 1e-4 of the other benches here. With reltol 1e-2 the levels
-* stay the same to 1 uV when abstol falls to 1e-14 A or vntol to 1e-8 V (tt), so the tighter
-* KCL test below holds the accuracy.
-.option reltol=1e-2 abstol=1e-14
 
 * ANALOG PART, WAKE SEQUENCER HELD IN RESET
 * pd resets the sequencer, so its four outputs sit low. Its latches are left out because a
@@ -38,31 +33,13 @@ set num_threads=1
 listing > netlist.txt
 listing e > netlist_flat.txt
 
-* PLATES HELD BY THE SAR
-* A plate left floating carries femtoamperes at 0 C, beside the 55 mohm series resistors of
-* its sixteen unit capacitors, and no operating point converges (ngspice falls back to a
-* transient). The SAR's switches hold its plates while it idles, so the stand-in's switches
-* hold them here at the two ends of the plate rule.
-alter @vsar[pulse] = [ $&supply $&supply 0 60p 60p 2n 4n ]
-alter @vsar_b[pulse] = [ 0 0 0 60p 60p 2n 4n ]
+* CLOCK HELD LOW
+shell PYTHONPATH=$ROOT python3 -m bluewell.junctions clock_low op
+source junctions_clock_low.cmd
 
-* CLOCK LOW, PLATES AT 0.4 V
-shell PYTHONPATH=$ROOT python3 -m bluewell.junctions clock_low_plates_low op
-source junctions_clock_low_plates_low.cmd
-
-* CLOCK LOW, PLATES AT 0.8 V
-alter @vreference[pulse] = [ 0.8 0.8 0 60p 60p 2n 4n ]
-shell PYTHONPATH=$ROOT python3 -m bluewell.junctions clock_low_plates_high op
-source junctions_clock_low_plates_high.cmd
-
-* CLOCK HIGH, PLATES AT 0.8 V
+* CLOCK HELD HIGH
 alter @vclock[pulse] = [ $&supply $&supply 0 60p 60p 2n 4n ]
-shell PYTHONPATH=$ROOT python3 -m bluewell.junctions clock_high_plates_high op
-source junctions_clock_high_plates_high.cmd
-
-* CLOCK HIGH, PLATES AT 0.4 V
-alter @vreference[pulse] = [ 0.4 0.4 0 60p 60p 2n 4n ]
-shell PYTHONPATH=$ROOT python3 -m bluewell.junctions clock_high_plates_low op
-source junctions_clock_high_plates_low.cmd
+shell PYTHONPATH=$ROOT python3 -m bluewell.junctions clock_high op
+source junctions_clock_high.cmd
 .endc
 .end

@@ -97,6 +97,16 @@ def hierarchy(text, source=HIERARCHY):
     return paths
 
 
+def head_of(words):
+    """The nodes and model of a device line: every word before its first parameter."""
+    head = []
+    for word in words[1:]:
+        if "=" in word:
+            break
+        head.append(word)
+    return head
+
+
 def devices(text, source=FLAT):
     """(name, nodes, model) of every semiconductor device of the flattened listing."""
     found = []
@@ -104,11 +114,7 @@ def devices(text, source=FLAT):
         words = line.split()
         if words[0].startswith(".") or words[0][0] not in "dmnqj":
             continue
-        head = []
-        for word in words[1:]:
-            if "=" in word:
-                break
-            head.append(word)
+        head = head_of(words)
         if len(head) < 3:
             raise RecordError(f"{source}: device {words[0]} has no nodes and model")
         found.append((words[0], head[:-1], head[-1].split(":")[-1]))
@@ -126,6 +132,36 @@ def cell_of(name, paths, cells):
             inside = parts[depth:]
             return path, paths[path], ".".join(inside[:-1]) or inside[-1]
     return None
+
+
+def open_resistors(text, source=FLAT):
+    """Resistors in series with a capacitor alone, such as the 55 mohm of every cap_cmim.
+
+    No DC current flows in them, so their value leaves an operating point unchanged, but their
+    siemens beside the femtosiemens of a node that floats asleep keep Newton from converging.
+    """
+    resistors, touching = [], {}
+    for line in listing_lines(text, source):
+        words = line.split()
+        if words[0].startswith("."):
+            continue
+        if words[0][0] in "rcvil":
+            nodes = words[1:3]
+        else:
+            nodes = head_of(words)[:-1]
+        for node in nodes:
+            touching.setdefault(node, []).append(words[0][0])
+        if words[0][0] == "r" and len(nodes) == 2:
+            resistors.append((words[0], nodes))
+    found = []
+    for name, nodes in resistors:
+        for node in nodes:
+            others = list(touching[node])
+            others.remove("r")
+            if node != SUBSTRATE and others and set(others) == {"c"}:
+                found.append(name)
+                break
+    return found
 
 
 def junctions(hierarchy_text, flat_text, cells=None):
@@ -185,10 +221,15 @@ def vector(node):
     return "0" if node == SUBSTRATE else f"v({node})"
 
 
-def script(found, analysis, label):
-    """An ngspice script that saves the junction nodes, runs the analysis and writes each pair's largest forward bias."""
+def script(found, analysis, label, open_series=()):
+    """An ngspice script that saves the junction nodes, runs the analysis and writes each pair's largest forward bias.
+
+    Before an operating point the resistors in `open_series` are raised to 1 Tohm."""
     nodes = sorted({node for pair in pairs(found) for node in pair if node != SUBSTRATE})
-    lines = ["*ng_script", ".control", f"save {' '.join(vector(node) for node in nodes)}", " ".join(analysis)]
+    lines = ["*ng_script", ".control", f"save {' '.join(vector(node) for node in nodes)}"]
+    if analysis[0].lower() == "op":
+        lines += [f"alter @{name}[resistance] = 1e12" for name in open_series]
+    lines.append(" ".join(analysis))
     result = f"junction_bias_{label}.txt"
     for index, (anode, cathode) in enumerate(pairs(found)):
         redirect = ">" if index == 0 else ">>"
@@ -242,15 +283,20 @@ def read_biases(path, count):
 # FIGURES
 
 def forward_bias(found, biases):
-    """Largest forward bias over the junctions, the worst junction, and the largest of each cell."""
+    """Largest forward bias over the junctions, the worst junction across two nodes, and the largest of each cell.
+
+    A junction whose two sides are one node (a source on its own bulk) counts as 0 V."""
     index = {pair: number for number, pair in enumerate(pairs(found))}
-    worst, by_cell = None, {}
+    largest, worst, by_cell = -np.inf, None, {}
     for junction in found:
         bias = biases[index[junction.pair]] if junction.pair in index else 0.0
         by_cell[junction.cell] = max(by_cell.get(junction.cell, -np.inf), bias)
-        if worst is None or bias > worst[0]:
+        largest = max(largest, bias)
+        if junction.pair in index and (worst is None or bias > worst[0]):
             worst = (bias, junction)
-    return worst[0], worst[1], by_cell
+    if worst is None:
+        raise RecordError("every junction has both sides on one node")
+    return largest, worst, by_cell
 
 
 def counts(found):
@@ -264,22 +310,23 @@ def counts(found):
 def figures(folder, labels):
     """forward_bias_v and the largest of each cell over the named analyses of a run folder."""
     folder = Path(folder)
-    result, worst = {}, None
+    result, worst, largest = {}, None, -np.inf
     for label in labels:
         found = read_table(folder / f"junctions_{label}.tsv")
-        bias, junction, by_cell = forward_bias(found, read_biases(folder / f"junction_bias_{label}.txt", len(pairs(found))))
-        if worst is None or bias > worst[0]:
-            worst = (bias, junction, label)
+        bias, (across, junction), by_cell = forward_bias(found, read_biases(folder / f"junction_bias_{label}.txt", len(pairs(found))))
+        if worst is None or across > worst[0]:
+            worst = (across, junction, label)
+        largest = max(largest, bias)
         if len(labels) > 1:
             result[f"forward_bias_{label}_v"] = bias
         for cell, value in by_cell.items():
             result[f"forward_bias_{cell}_v"] = max(result.get(f"forward_bias_{cell}_v", -np.inf), value)
         read = ", ".join(f"{cell} {count}" for cell, count in sorted(counts(found).items()))
         print(f"junctions read ({label}): {read}", file=sys.stderr)
-    bias, junction, label = worst
+    across, junction, label = worst
     print(f"worst junction ({label}): {junction.instance} ({junction.cell}) {junction.device} {junction.terminal}, "
-          f"{junction.anode} over {junction.cathode} by {bias:.4g} V", file=sys.stderr)
-    return {"forward_bias_v": bias, **result}
+          f"{junction.anode} over {junction.cathode} by {across:.4g} V", file=sys.stderr)
+    return {"forward_bias_v": largest, **result}
 
 
 def edge_step(record, clock="clk", window=150e-12):
@@ -305,12 +352,16 @@ def main(arguments):
     target = Path(f"junctions_{label}.cmd")
     target.unlink(missing_ok=True)
     try:
-        found = junctions(Path(HIERARCHY).read_text(errors="replace"), Path(FLAT).read_text(errors="replace"))
+        flat = Path(FLAT).read_text(errors="replace")
+        found = junctions(Path(HIERARCHY).read_text(errors="replace"), flat)
+        open_series = open_resistors(flat) if analysis[0].lower() == "op" else []
     except (OSError, RecordError) as error:
         print(f"junctions: {error}", file=sys.stderr)
         return 1
     Path(f"junctions_{label}.tsv").write_text(table(found))
-    target.write_text(script(found, analysis, label))
+    target.write_text(script(found, analysis, label, open_series))
+    if open_series:
+        print(f"junctions: {len(open_series)} resistors in series with a capacitor alone raised to 1 Tohm for the operating point")
     read = ", ".join(f"{cell} {count}" for cell, count in sorted(counts(found).items()))
     print(f"junctions: {len(found)} junctions, {len(pairs(found))} node pairs ({read})")
     return 0

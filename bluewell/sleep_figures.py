@@ -7,7 +7,7 @@ from pathlib import Path
 from bluewell import junctions
 from bluewell.record import RecordError
 
-LABELS = ("clock_low_plates_low", "clock_low_plates_high", "clock_high_plates_high", "clock_high_plates_low")
+LABELS = ("clock_low", "clock_high")
 FALLBACK = "transient op started"
 
 

@@ -58,8 +58,8 @@ def test_the_worst_junction_wins_in_either_order(order):
     source, drain = pairs.index(("vdd", "top")), pairs.index(("xcell.boost", "top"))
     biases = {index: -1.0 for index in range(len(pairs))}
     biases[source], biases[drain] = (0.5, 0.2)[::order]
-    worst, junction, by_cell = junctions.forward_bias(found, biases)
-    assert worst == pytest.approx(0.5)
+    largest, (across, junction), by_cell = junctions.forward_bias(found, biases)
+    assert largest == across == pytest.approx(0.5)
     assert junction.terminal == ("source" if order == 1 else "drain")
     assert by_cell == {"bootstrap": pytest.approx(0.5)}
 
@@ -138,3 +138,26 @@ def test_ngspice_reports_a_junction_that_a_hand_list_missed(tmp_path):
     assert result["forward_bias_bootstrap_v"] == pytest.approx(0.5, abs=0.01)
     # the device outside every leaf cell, 0.6 V forward, is not read
     assert set(result) == {"forward_bias_v", "forward_bias_bootstrap_v"}
+
+
+def test_a_source_on_its_own_bulk_counts_as_zero_and_is_not_named_worst():
+    found = read()
+    biases = {index: -0.4 for index in range(len(junctions.pairs(found)))}
+    largest, (across, junction), _ = junctions.forward_bias(found, biases)
+    assert largest == 0.0
+    assert across == pytest.approx(-0.4)
+    assert junction.anode != junction.cathode
+
+
+def test_resistors_in_series_with_a_capacitor_alone_are_found():
+    flat = """\
+     1 : r.xcell.xcboot.r1 xcell.boot_top xcell.xcboot.1 r=55m
+     2 : c.xcell.xcboot.c1 xcell.xcboot.1 xcell.boot_bottom cmim_core l= 20
+     3 : rsource source in 50
+     4 : n.xcell.xm.nsg13_lv_nmos in gate xcell.boot_bottom 0 xcell.xm:sg13g2_lv_nmos_psp w= 1e-06
+     5 : vsource source 0 0.6
+"""
+    assert junctions.open_resistors(flat) == ["r.xcell.xcboot.r1"]
+    text = junctions.script(read(), ["op"], "sleep", ["r.xcell.xcboot.r1"])
+    assert "alter @r.xcell.xcboot.r1[resistance] = 1e12\nop\n" in text
+    assert "alter" not in junctions.script(read(), ["tran", "10p", "1n"], "run", ["r.xcell.xcboot.r1"])
