@@ -425,3 +425,63 @@ below.
      - The record lists each run's time and the largest drift within a record.
      - doc/trim_record.md (Run time).
      - yes
+
+Review of the second and third landings
+---------------------------------------
+
+The netlists, benches, configurations and pending list of commit 9ef101b were read, with the
+records of a clean-clone CI run, and the sfdr and well_gain benches were run with the stand-in
+SAR held idle. The rows below are the findings that this work closes; the others (trim
+resolution, the sampling instant) stay with the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 20 5
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - V1
+     - MPrelease's p+ source at vdd sat in the boot_top n-well. Asleep and in the supply
+       ramp the charge pump stops with the clock and boot_top sags, so that junction was
+       forward-biased by 0.60 to 0.83 V in the channel bench's ramp (0.75 V at tt), while
+       the hand-kept junction list left it out and forward_bias_wakeup read 0.07 to 0.12 V.
+     - blocks
+     - The forward-bias figure reads every drain, source and n-well of the analog cells
+       from ngspice's expanded listing of the deck it runs (bluewell/junctions.py).
+       MPrelease's well moves to vdd. Reading every junction also found well_bias's replica
+       input floating 0.4 V above its well after pd (well_bias now takes pd) and bias_gen's
+       self-cascode midpoints kicked 0.2 V below vss at pd entry (75 fF on each).
+     - channel and sfdr benches (rows forward_bias_wakeup and forward_bias_signal over the
+       ramp, sleep and awake run), the sleep bench's operating points with the clock held low
+       and high (rows forward_bias_asleep and forward_bias_asleep_fast_cold), the test of a
+       planted netlist in tests/test_junctions.py, and the planted fault
+       cm_buffer_pmos_body_on_vss on the sleep bench.
+     - yes
+   * - V2
+     - The stand-in SAR drives both plates alike to 0.4 V and 0.8 V in turn, a common-mode
+       alternation that no differential SAR makes, and it set the bin-7 image at tt
+       (-73.9 dBc) through the gate drive's memory of the plate level (3.6 mV at tt).
+     - binding row at risk
+     - The stress stand-in stays for the locked sfdr row. A converting stand-in (0.6 V, then
+       successive-approximation steps in opposite directions on the two sides, ending at the
+       converted sample) loads the well_gain bench, with its own row at every corner, the
+       trim search and the model's second case. The bootstrap capacitor grows to 3.5 pF,
+       which cuts the gate drive's memory of the plate level to 0.7 mV at tt.
+     - well_gain bench (row sfdr_converting at every corner, the model's converting error
+       at tt and ss_cold), sfdr bench (locked row sfdr).
+     - yes
+   * - V5
+     - The well follower's phase margin and the supply-shift row read code 0 only, while
+       the product runs code 7.
+     - binding row at risk
+     - The stability bench takes the lower margin of code 0 and the process's code, and the
+       well_bias bench prints the chosen code's supply shift with its own row. At ss_hot the
+       chosen code moves 30.3 mV against 25 mV, because the follower's output PMOS is in
+       triode at code 7, and the row stands in the pending list.
+     - stability bench (row well_buffer_stability), well_bias bench (row
+       well_supply_shift_chosen).
+     - partly
