@@ -180,11 +180,11 @@ def junctions(hierarchy_text, flat_text, cells=None):
         if name[0] == "d" and len(nodes) >= 2:
             add("diode", nodes[0], nodes[1])
         elif name[0] == "n" and "nmos" in model and len(nodes) == 4:
-            drain, _, source, bulk = nodes
+            drain, gate, source, bulk = nodes
             add("drain", bulk, drain)
             add("source", bulk, source)
         elif name[0] == "n" and "pmos" in model and len(nodes) == 4:
-            drain, _, source, bulk = nodes
+            drain, gate, source, bulk = nodes
             add("drain", drain, bulk)
             add("source", source, bulk)
             add("well", SUBSTRATE, bulk)
@@ -192,6 +192,11 @@ def junctions(hierarchy_text, flat_text, cells=None):
             continue
         else:
             raise RecordError(f"{FLAT}: no junction rule for {name} (model {model}, {len(nodes)} nodes)")
+        if name[0] == "n":
+            # oxide and channel stress: the voltage across each pair of the three channel terminals
+            add("gate-source", gate, source)
+            add("gate-drain", gate, drain)
+            add("drain-source", drain, source)
     if not found:
         raise RecordError(f"{FLAT}: no junction in any leaf cell ({', '.join(sorted(cells))})")
     return unique_wells(found)
@@ -210,9 +215,18 @@ def unique_wells(found):
     return kept
 
 
+def is_stress(junction):
+    return "-" in junction.terminal
+
+
 def pairs(found):
-    """The distinct (anode, cathode) pairs that can carry a voltage, in a fixed order."""
-    return sorted({junction.pair for junction in found if junction.anode != junction.cathode})
+    """The distinct junction (anode, cathode) pairs that can carry a voltage, in a fixed order."""
+    return sorted({junction.pair for junction in found if junction.anode != junction.cathode and not is_stress(junction)})
+
+
+def stress_pairs(found):
+    """The distinct node pairs across the channel terminals of a MOS, each in one order."""
+    return sorted({tuple(sorted(junction.pair)) for junction in found if junction.anode != junction.cathode and is_stress(junction)})
 
 
 # SCRIPT FOR NGSPICE
@@ -225,7 +239,7 @@ def script(found, analysis, label, open_series=()):
     """An ngspice script that saves the junction nodes, runs the analysis and writes each pair's largest forward bias.
 
     Before an operating point the resistors in `open_series` are raised to 1 Tohm."""
-    nodes = sorted({node for pair in pairs(found) for node in pair if node != SUBSTRATE})
+    nodes = sorted({node for pair in pairs(found) + stress_pairs(found) for node in pair if node != SUBSTRATE})
     lines = ["*ng_script", ".control", f"save {' '.join(vector(node) for node in nodes)}"]
     if analysis[0].lower() == "op":
         lines += [f"alter @{name}[resistance] = 1e12" for name in open_series]
@@ -235,6 +249,11 @@ def script(found, analysis, label, open_series=()):
         redirect = ">" if index == 0 else ">>"
         lines.append(f"let junction_{index} = vecmax({vector(anode)} - {vector(cathode)})")
         lines.append(f'echo "{index} $&junction_{index}" {redirect} {result}')
+    result = f"device_stress_{label}.txt"
+    for index, (first, second) in enumerate(stress_pairs(found)):
+        redirect = ">" if index == 0 else ">>"
+        lines.append(f"let stress_{index} = vecmax(abs({vector(first)} - {vector(second)}))")
+        lines.append(f'echo "{index} $&stress_{index}" {redirect} {result}')
     return "\n".join(lines + [".endc", ""])
 
 
@@ -264,7 +283,7 @@ def read_table(path):
 def read_biases(path, count):
     path = Path(path)
     if not path.is_file():
-        raise RecordError(f"{path}: no junction biases; the analysis did not finish")
+        raise RecordError(f"{path}: no junction figures; the analysis did not finish")
     biases = {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
@@ -289,6 +308,8 @@ def forward_bias(found, biases):
     index = {pair: number for number, pair in enumerate(pairs(found))}
     largest, worst, by_cell = -np.inf, None, {}
     for junction in found:
+        if is_stress(junction):
+            continue
         bias = biases[index[junction.pair]] if junction.pair in index else 0.0
         by_cell[junction.cell] = max(by_cell.get(junction.cell, -np.inf), bias)
         largest = max(largest, bias)
@@ -299,20 +320,38 @@ def forward_bias(found, biases):
     return largest, worst, by_cell
 
 
+def device_stress(found, stresses):
+    """Largest voltage across the channel terminals of any MOS, and that device's stress row."""
+    index = {pair: number for number, pair in enumerate(stress_pairs(found))}
+    worst = None
+    for junction in found:
+        key = tuple(sorted(junction.pair))
+        if is_stress(junction) and key in index and (worst is None or stresses[index[key]] > worst[0]):
+            worst = (stresses[index[key]], junction)
+    if worst is None:
+        raise RecordError("no MOS with its channel terminals on different nodes")
+    return worst
+
+
 def counts(found):
     """Junctions read in each cell, over all its instances."""
     result = {}
     for junction in found:
-        result[junction.cell] = result.get(junction.cell, 0) + 1
+        if not is_stress(junction):
+            result[junction.cell] = result.get(junction.cell, 0) + 1
     return result
 
 
 def figures(folder, labels):
-    """forward_bias_v and the largest of each cell over the named analyses of a run folder."""
+    """forward_bias_v, the largest of each cell and device_stress_v over the named analyses of a run folder."""
     folder = Path(folder)
-    result, worst, largest = {}, None, -np.inf
+    result, worst, largest, stress = {}, None, -np.inf, None
     for label in labels:
         found = read_table(folder / f"junctions_{label}.tsv")
+        if stress_pairs(found):
+            value, device = device_stress(found, read_biases(folder / f"device_stress_{label}.txt", len(stress_pairs(found))))
+            if stress is None or value > stress[0]:
+                stress = (value, device, label)
         bias, (across, junction), by_cell = forward_bias(found, read_biases(folder / f"junction_bias_{label}.txt", len(pairs(found))))
         if worst is None or across > worst[0]:
             worst = (across, junction, label)
@@ -326,6 +365,11 @@ def figures(folder, labels):
     across, junction, label = worst
     print(f"worst junction ({label}): {junction.instance} ({junction.cell}) {junction.device} {junction.terminal}, "
           f"{junction.anode} over {junction.cathode} by {across:.4g} V", file=sys.stderr)
+    if stress:
+        value, device, label = stress
+        result["device_stress_v"] = value
+        print(f"largest device voltage ({label}): {device.instance} ({device.cell}) {device.device} {device.terminal}, "
+              f"{device.anode} to {device.cathode}, {value:.4g} V", file=sys.stderr)
     return {"forward_bias_v": largest, **result}
 
 

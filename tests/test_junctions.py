@@ -40,7 +40,8 @@ def read():
 
 def test_reads_every_junction_of_the_leaf_cells_only():
     found = read()
-    terminals = {(junction.device, junction.terminal, junction.anode, junction.cathode) for junction in found}
+    terminals = {(junction.device, junction.terminal, junction.anode, junction.cathode) for junction in found
+                 if not junctions.is_stress(junction)}
     assert terminals == {
         ("xmprelease", "drain", "xcell.boost", "top"),
         ("xmprelease", "source", "vdd", "top"),
@@ -49,6 +50,8 @@ def test_reads_every_junction_of_the_leaf_cells_only():
         ("xmnpull", "source", "0", "0"),
     }
     assert junctions.counts(found) == {"bootstrap": 5}
+    assert junctions.stress_pairs(found) == sorted([("in", "vdd"), ("in", "xcell.boost"), ("vdd", "xcell.boost"),
+                                                    ("0", "vdd"), ("0", "xcell.boost")])
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -71,7 +74,8 @@ def test_the_script_saves_each_node_and_writes_each_pair():
     assert "v(vdd)" in text.split("\n")[2] and "v(top)" in text.split("\n")[2]
     assert "vecmax(v(vdd) - v(top))" in text
     assert "vecmax(0 - v(top))" in text
-    assert text.count("echo ") == len(junctions.pairs(found))
+    assert text.count("echo ") == len(junctions.pairs(found)) + len(junctions.stress_pairs(found))
+    assert "vecmax(abs(v(in) - v(xcell.boost)))" in text
     assert "\nop\n" in text
 
 
@@ -111,6 +115,7 @@ def test_no_junction_in_any_leaf_cell_fails():
 def test_missing_or_garbled_biases_fail(tmp_path, text, message):
     found = read()
     (tmp_path / "junctions_run.tsv").write_text(junctions.table(found))
+    (tmp_path / "device_stress_run.txt").write_text("".join(f"{index} 1.0\n" for index in range(len(junctions.stress_pairs(found)))))
     if text is not None:
         (tmp_path / "junction_bias_run.txt").write_text(text)
     with pytest.raises(RecordError, match=message):
@@ -137,7 +142,21 @@ def test_ngspice_reports_a_junction_that_a_hand_list_missed(tmp_path):
     assert result["forward_bias_v"] == pytest.approx(0.5, abs=0.01)
     assert result["forward_bias_bootstrap_v"] == pytest.approx(0.5, abs=0.01)
     # the device outside every leaf cell, 0.6 V forward, is not read
-    assert set(result) == {"forward_bias_v", "forward_bias_bootstrap_v"}
+    assert set(result) == {"forward_bias_v", "forward_bias_bootstrap_v", "device_stress_v"}
+    # the PMOS's gate at the 1.2 V input against its drain pulled to vss
+    assert result["device_stress_v"] == pytest.approx(1.2, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_largest_device_voltage_wins_in_either_order(order):
+    found = read()
+    stress = junctions.stress_pairs(found)
+    values = {index: 0.1 for index in range(len(stress))}
+    first, second = stress.index(("in", "xcell.boost")), stress.index(("vdd", "xcell.boost"))
+    values[first], values[second] = (1.6, 0.9)[::order]
+    value, device = junctions.device_stress(found, values)
+    assert value == pytest.approx(1.6)
+    assert device.terminal == ("gate-drain" if order == 1 else "drain-source")
 
 
 def test_a_source_on_its_own_bulk_counts_as_zero_and_is_not_named_worst():
