@@ -1,12 +1,16 @@
-bluewell_sampler powerdown: asleep from the supply ramp, clock running
+bluewell_sampler powerdown: asleep at the long-sleep operating point, clock running
+
+* The supply current asleep is read with every floating node at its long-sleep level, which
+* an operating point with pd high gives, as in the sleep bench. A transient from the supply
+* ramp would read the tail of the bootstrap capacitor's charge through MNcharge in weak
+* inversion, which falls as 1/t (about 0.15 pC/t a bootstrap at ff_hot, 1.8 uA each 60 ns
+* into the sleep) and is no current that the channel draws asleep.
 
 * TIMELINE
 .param period=4n
-.param t_ramp=40n
-.param t_input={t_ramp+4n}
-.param t_clock=48n
-.param t_idle={t_clock+12*period}
-.param t_end={t_clock+20*period}
+.param t_clock=0
+.param t_idle={4*period}
+.param t_end={20*period}
 .csparam t_idle={t_idle}
 .csparam t_end={t_end}
 
@@ -16,14 +20,14 @@ bluewell_sampler powerdown: asleep from the supply ramp, clock running
 
 xdut vdd 0 in_p in_n clk ibias pd trim2 trim1 trim0 ready sample_p sample_n common_p common_n bluewell_sampler
 
-* SUPPLY RAMP WITH PD HIGH THROUGHOUT
-vvdd vdd 0 pwl(0 0 {t_ramp} {vdd})
-vpd pd 0 pwl(0 0 {t_ramp} {vdd})
-ibias 0 ibias pwl(0 0 {t_ramp} 20u)
+* ASLEEP, SUPPLY UP; THE CLOCK RUNS FROM THE OPERATING POINT ON
+vvdd vdd 0 {vdd}
+vpd pd 0 {vdd}
+ibias 0 ibias 20u
 
-* INPUT ONCE VDD IS UP
-vsource_p source_p 0 pwl(0 0 {t_input} 0 {t_input+4n} 0.4)
-vsource_n source_n 0 pwl(0 0 {t_input} 0 {t_input+4n} 0.8)
+* INPUT AT -0.4 V DIFFERENTIAL, AS THE CHANNEL BENCH SLEEPS
+vsource_p source_p 0 0.4
+vsource_n source_n 0 0.8
 
 .control
 set num_threads=1

@@ -289,3 +289,13 @@ At ss_hot and 1.08 V the output PMOS's degeneration node sits at 1.016 V against
 code 0). The well then follows the supply, 30.3 mV from 1.08 to 1.32 V against 25 mV. A smaller
 degeneration resistor, a wider output PMOS or lower top taps would mend it, and each moves the
 trim, so the row stays pending until the codes are ranked again.
+
+## powerdown bench: the bootstrap capacitor's charging tail read as sleep current
+The powerdown bench read the supply current 56 to 88 ns after the supply ramp. With the 3.5 pF
+bootstrap capacitor, that window holds the tail of its charge through MNcharge in weak
+inversion, which falls as 1/t, about 0.15 pC/t for each bootstrap at ff_hot. The bench read
+6.88 uA at ff_hot (1.78 uA in each bootstrap, 7.40 uA at the start of the window and 5.49 uA at
+its end) against 1.08 uA for the analog part at its operating point asleep. The bench now starts
+from the operating point with pd high, where every floating node sits at its long-sleep level,
+and runs the clock for 20 cycles: 3.02 uA at ff_hot (signoff sim, schematic). The sequencer
+clocked from the raw pin reads 58.8 uA on the same bench.
