@@ -86,8 +86,8 @@ After pd falls the sequencer counts rising edges of the gated clock:
 | Step | Cycles | State |
 |---|---|---|
 | Asleep | pd high | clock stopped at the pin, track low, hold high, bottom high, vcm at vss, well at vdd, bias off |
-| Bias | 0 to 16 | bias, vcm and the bootstrap capacitors charge, the well stays at vdd |
-| Plates | 16 to 32 | track phases run with bottom held high, so the plates follow the input and nothing is held |
+| Bias | 0 to 16 | bias and vcm settle, the well stays at vdd; the bootstrap capacitors hold only what MNcharge gives them in weak inversion, since their pumps run on the track and hold phases |
+| Plates | 16 to 32 | track phases run with bottom held high, so the plates follow the input and nothing is held; the pumps run and the bootstrap capacitors charge |
 | Well | 32 to 72 | the well follower takes the well down with the plates on the input |
 | Ready | 72 | bottom_release and ready rise at a rising clock edge |
 
