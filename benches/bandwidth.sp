@@ -21,7 +21,9 @@ bluewell_sampler bandwidth: held tones at 7.8125 and 601.5625 MHz, each side at 
 
 .include awake_fixture.sp
 .include sar_stress.sp
-.option method=gear reltol=1e-4
+* reltol 1e-3 read 745.3 MHz at ss_hot against 737.8 MHz at 1e-4, each end within 1.5 %
+* (schematic cells, extracted core), and cut the run from 5.5 to 3.3 minutes.
+.option method=gear reltol=1e-3
 
 * SUPPLY RAMP WITH PD HIGH, BIAS
 vvdd vdd 0 pwl(0 0 {t_ramp} {vdd})
