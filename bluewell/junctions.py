@@ -321,16 +321,20 @@ def forward_bias(found, biases):
 
 
 def device_stress(found, stresses):
-    """Largest voltage across the channel terminals of any MOS, and that device's stress row."""
+    """Largest voltage across the channel terminals of any MOS, that device's stress row, and the largest of each cell."""
     index = {pair: number for number, pair in enumerate(stress_pairs(found))}
-    worst = None
+    worst, by_cell = None, {}
     for junction in found:
         key = tuple(sorted(junction.pair))
-        if is_stress(junction) and key in index and (worst is None or stresses[index[key]] > worst[0]):
-            worst = (stresses[index[key]], junction)
+        if not is_stress(junction) or key not in index:
+            continue
+        value = stresses[index[key]]
+        by_cell[junction.cell] = max(by_cell.get(junction.cell, -np.inf), value)
+        if worst is None or value > worst[0]:
+            worst = (value, junction)
     if worst is None:
         raise RecordError("no MOS with its channel terminals on different nodes")
-    return worst
+    return worst, by_cell
 
 
 def counts(found):
@@ -343,15 +347,18 @@ def counts(found):
 
 
 def figures(folder, labels):
-    """forward_bias_v, the largest of each cell and device_stress_v over the named analyses of a run folder."""
+    """forward_bias_v and device_stress_v, each also as the largest of each cell, over the named analyses of a run folder."""
     folder = Path(folder)
     result, worst, largest, stress = {}, None, -np.inf, None
     for label in labels:
         found = read_table(folder / f"junctions_{label}.tsv")
         if stress_pairs(found):
-            value, device = device_stress(found, read_biases(folder / f"device_stress_{label}.txt", len(stress_pairs(found))))
+            (value, device), stress_by_cell = device_stress(found, read_biases(folder / f"device_stress_{label}.txt",
+                                                                              len(stress_pairs(found))))
             if stress is None or value > stress[0]:
                 stress = (value, device, label)
+            for cell, cell_value in stress_by_cell.items():
+                result[f"device_stress_{cell}_v"] = max(result.get(f"device_stress_{cell}_v", -np.inf), cell_value)
         bias, (across, junction), by_cell = forward_bias(found, read_biases(folder / f"junction_bias_{label}.txt", len(pairs(found))))
         if worst is None or across > worst[0]:
             worst = (across, junction, label)

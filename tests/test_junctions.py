@@ -142,9 +142,10 @@ def test_ngspice_reports_a_junction_that_a_hand_list_missed(tmp_path):
     assert result["forward_bias_v"] == pytest.approx(0.5, abs=0.01)
     assert result["forward_bias_bootstrap_v"] == pytest.approx(0.5, abs=0.01)
     # the device outside every leaf cell, 0.6 V forward, is not read
-    assert set(result) == {"forward_bias_v", "forward_bias_bootstrap_v", "device_stress_v"}
+    assert set(result) == {"forward_bias_v", "forward_bias_bootstrap_v", "device_stress_v", "device_stress_bootstrap_v"}
     # the PMOS's gate at the 1.2 V input against its drain pulled to vss
     assert result["device_stress_v"] == pytest.approx(1.2, abs=0.01)
+    assert result["device_stress_bootstrap_v"] == pytest.approx(1.2, abs=0.01)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -154,8 +155,9 @@ def test_the_largest_device_voltage_wins_in_either_order(order):
     values = {index: 0.1 for index in range(len(stress))}
     first, second = stress.index(("in", "xcell.boost")), stress.index(("vdd", "xcell.boost"))
     values[first], values[second] = (1.6, 0.9)[::order]
-    value, device = junctions.device_stress(found, values)
+    (value, device), by_cell = junctions.device_stress(found, values)
     assert value == pytest.approx(1.6)
+    assert max(by_cell.values()) == pytest.approx(1.6)
     assert device.terminal == ("gate-drain" if order == 1 else "drain-source")
 
 

@@ -299,3 +299,30 @@ its end) against 1.08 uA for the analog part at its operating point asleep. The 
 from the operating point with pd high, where every floating node sits at its long-sleep level,
 and runs the clock for 20 cycles: 3.02 uA at ff_hot (signoff sim, schematic). The sequencer
 clocked from the raw pin reads 58.8 uA on the same bench.
+
+## CI run time: about 250 CPU-minutes against 200
+A clean-clone CI run took 269 CPU-minutes on 8 cores (41.6 minutes wall). Each run's load time
+is about 87 % of its analysis time (ngspice rusage, powerdown bench), so the cost is the PSP
+evaluation of every MOS at every Newton iteration, and only a shorter run or fewer iterations
+cuts it. Ten transients of 212 clock cycles (sfdr at four corners, well_gain's converting deck at
+four corners and its tied deck at tt, model_check's deck) take about 10 CPU-minutes each, and
+the channel bench takes 14 a corner because the wake sequencer's standard cells are 570 of its
+772 MOS. We cut what the figures allow: the offset bench at reltol 1e-3 (0.8 CPU-minutes a
+sample), the bandwidth bench at reltol 1e-3 (3.3 minutes a run) and the four-channel model deck
+with a 50 ps step cap. These attempts at the long transients were run at ss_cold against the
+sfdr bench as it stands (71.82 dB, HD3 -74.63 dBc, image -77.44 dBc, 9.2 minutes):
+
+| Attempt | SFDR | HD3 | Image | Time |
+|---|---|---|---|---|
+| Wake steps driven at cycles 4, 12 and 52 in place of 15, 31 and 71, record 20 cycles earlier | 72.56 dB | -74.16 dBc | -79.14 dBc | 8.0 min |
+| Wake steps at 6, 12 and 32, record 40 cycles earlier | 72.00 dB | -73.26 dBc | -79.73 dBc | 7.5 min |
+| Wake steps at 4, 8 and 20, record 52 cycles earlier | 68.50 dB, bin 55 | -73.30 dBc | -80.56 dBc | 7.0 min |
+| reltol 3e-4, record 40 cycles earlier | 76.38 dB | -79.63 dBc | -79.60 dBc | 4.6 min |
+| trtol 20 | 76.42 dB | -76.42 dBc | -91.46 dBc | 6.4 min |
+| 50 ps step cap in place of 25 ps | 72.74 dB | -80.14 dBc | -72.74 dBc | 8.9 min |
+| KLU in place of Sparse 1.3 | 71.89 dB | -74.67 dBc | -77.46 dBc | 9.3 min |
+
+A shorter wake starts the record with the well still settling (40 mV from its final level in
+the shortest, with a sideband two bins from the tone, and about 4 mV with steps at 6, 12 and
+32), and a looser solver moves the spurs by up to 14 dB. Neither reads the figure that the product makes, so the long transients
+keep the sequencer's wake steps and reltol 1e-4, and the CI run time stays in the pending list.
