@@ -485,3 +485,80 @@ resolution, the sampling instant) stay with the pending list.
      - stability bench (row well_buffer_stability), well_bias bench (row
        well_supply_shift_chosen).
      - partly
+
+Review of the bootstrap and sleep changes
+-----------------------------------------
+
+The changed bootstrap (3.5 pF capacitor, MPrelease's well on vdd, local hold buffer), the sleep
+bench and the netlist-read junction list were worked through against the specification alone,
+with concrete cases at the corners. The power-down row then missed in a clean-clone CI run,
+which the last row records. The recharge in hold, the pump levels, the gate's rise (364 ps
+against 358 ps) and fall, the input kick, the sleep operating point (OSDI devices take no gmin)
+and the area of the capacitors (about 5100 um²) were found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 20 5
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - B1
+     - In the gap between the track fall and the hold rise the switch gate is already
+       discharged, while boot_bottom still sits at the input and boot_top at the input plus
+       the capacitor voltage. MPseries then holds 1.69 V from drain to source at tt (1.62 V
+       at ss_cold), against the 1.5 V that the 1.2 V devices are held to, and MNcascode
+       nears 1.5 V at the start of the discharge with ff devices, 1.32 V and 0 C.
+     - blocks
+     - Open. The classic bootstrap pulls the capacitor's bottom plate down on the phase that
+       discharges the gate. A version that adds an NMOS from boot_bottom to vss on track_b
+       keeps the bootstrap under 1.5 V (schematic runs at ff_hot and at ff, 1.32 V, 0 C), and its
+       effect on the gate drive's memory of the plate level is still being measured, so it has
+       not landed. Those runs also found clock_gen's pin gate at 1.51 V (ff_hot) and 1.56 V
+       (ff, 1.32 V, 0 C), drain to source, where an internal node of its PMOS stack rises about
+       0.23 V above vdd. Both stand in the pending list (device_stress).
+     - device_stress_v and device_stress_CELL_v of the channel, sfdr and sleep benches, over
+       every MOS of the analog cells (gate-source, gate-drain and drain-source), printed at
+       every corner with no row until the fix lands.
+     - no
+   * - B2
+     - The switch gates and the pump nodes rise to 2.06 V and 2.56 V above the substrate.
+     - record
+     - None needed. Each device is held to 1.5 V across its own terminals, and the n+
+       regions at those nodes are reverse-biased against the substrate, far below the
+       junction's breakdown.
+     - device_stress_v and the forward-bias rows.
+     - yes
+   * - B3
+     - The local hold buffer adds about 0.6 uA of leakage asleep at ff_hot.
+     - margin
+     - None needed. The channel draws 3.02 uA asleep at ff_hot against 5 uA.
+     - powerdown bench (row powerdown_current_asleep).
+     - yes
+   * - B4
+     - The awake power was not budgeted again after the bootstraps grew (about 0.10 to
+       0.25 mW for the pair).
+     - record
+     - The channel reads 0.729 mW at tt against 2 mW, and the power row stands at every
+       CI run.
+     - channel bench (row power).
+     - yes
+   * - B5
+     - The wake table had the bootstrap capacitors charge in the Bias step. Their pumps
+       run on the track and hold phases, so they charge in the Plates step.
+     - record
+     - The wake tables of the README and the datasheet say so.
+     - channel bench (row bootstrap_startup at ready).
+     - yes
+   * - B6
+     - The powerdown bench read the supply current 56 ns after the supply ramp, inside the
+       1/t tail of the 3.5 pF capacitor's charge through MNcharge in weak inversion, and
+       read 6.88 uA at ff_hot.
+     - binding row missed
+     - The bench starts from the operating point with pd high, which holds every floating
+       node at its long-sleep level, and runs the clock for 20 cycles (3.02 uA).
+     - powerdown bench and the planted fault sequencer_raw_clock (58.8 uA).
+     - yes
