@@ -14,9 +14,7 @@ bluewell_sampler offset: zero differential input, 12 cycles after a quiet settle
 
 .include channel_fixture.sp
 .include sar_stress.sp
-* reltol 1e-3 moved both of two mismatch samples by 15 uV at tt against 1e-4 and left
-* their spread at 19.3 against 19.1 uV, and it cuts the run from 1.5 to 0.8 CPU-minutes.
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-4
 
 * ANALOG PART, WAKE STEPS HELD DONE
 * The sequencer is left out to keep each mismatch sample short. Its outputs are

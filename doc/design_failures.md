@@ -307,8 +307,7 @@ evaluation of every MOS at every Newton iteration, and only a shorter run or few
 cuts it. Ten transients of 212 clock cycles (sfdr at four corners, well_gain's converting deck at
 four corners and its tied deck at tt, model_check's deck) take about 10 CPU-minutes each, and
 the channel bench takes 14 a corner because the wake sequencer's standard cells are 570 of its
-772 MOS. We cut what the figures allow: the offset bench at reltol 1e-3 (0.8 CPU-minutes a
-sample), the bandwidth bench at reltol 1e-3 (3.3 minutes a run) and the four-channel model deck
+772 MOS. We cut what the figures allow: the bandwidth bench at reltol 1e-3 (3.3 minutes a run) and the four-channel model deck
 with a 50 ps step cap. These attempts at the long transients were run at ss_cold against the
 sfdr bench as it stands (71.82 dB, HD3 -74.63 dBc, image -77.44 dBc, 9.2 minutes):
 
@@ -326,3 +325,8 @@ A shorter wake starts the record with the well still settling (40 mV from its fi
 the shortest, with a sideband two bins from the tone, and about 4 mV with steps at 6, 12 and
 32), and a looser solver moves the spurs by up to 14 dB. Neither reads the figure that the product makes, so the long transients
 keep the sequencer's wake steps and reltol 1e-4, and the CI run time stays in the pending list.
+
+## offset bench: reltol 1e-3 stops at the clock start
+At reltol 1e-3 the offset bench read the same spread as at 1e-4 on two mismatch samples, but in
+the CI run of commit 757146c 8 of its 30 samples stopped with "timestep too small" at the first
+clock edge (150.5 ns, node in_p). The bench is back at reltol 1e-4.
