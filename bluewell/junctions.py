@@ -346,27 +346,32 @@ def counts(found):
     return result
 
 
+def keep_largest(result, figure, by_cell):
+    """Raises each cell's `figure` in `result` to that cell's value where it is larger."""
+    for cell, value in by_cell.items():
+        name = f"{figure}_{cell}_v"
+        result[name] = max(result.get(name, -np.inf), value)
+
+
 def figures(folder, labels):
     """forward_bias_v and device_stress_v, each also as the largest of each cell, over the named analyses of a run folder."""
     folder = Path(folder)
     result, worst, largest, stress = {}, None, -np.inf, None
     for label in labels:
         found = read_table(folder / f"junctions_{label}.tsv")
-        if stress_pairs(found):
-            (value, device), stress_by_cell = device_stress(found, read_biases(folder / f"device_stress_{label}.txt",
-                                                                              len(stress_pairs(found))))
+        stressed = len(stress_pairs(found))
+        if stressed:
+            (value, device), stress_by_cell = device_stress(found, read_biases(folder / f"device_stress_{label}.txt", stressed))
             if stress is None or value > stress[0]:
                 stress = (value, device, label)
-            for cell, cell_value in stress_by_cell.items():
-                result[f"device_stress_{cell}_v"] = max(result.get(f"device_stress_{cell}_v", -np.inf), cell_value)
+            keep_largest(result, "device_stress", stress_by_cell)
         bias, (across, junction), by_cell = forward_bias(found, read_biases(folder / f"junction_bias_{label}.txt", len(pairs(found))))
         if worst is None or across > worst[0]:
             worst = (across, junction, label)
         largest = max(largest, bias)
         if len(labels) > 1:
             result[f"forward_bias_{label}_v"] = bias
-        for cell, value in by_cell.items():
-            result[f"forward_bias_{cell}_v"] = max(result.get(f"forward_bias_{cell}_v", -np.inf), value)
+        keep_largest(result, "forward_bias", by_cell)
         read = ", ".join(f"{cell} {count}" for cell, count in sorted(counts(found).items()))
         print(f"junctions read ({label}): {read}", file=sys.stderr)
     across, junction, label = worst
