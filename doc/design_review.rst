@@ -492,7 +492,7 @@ Review of the bootstrap and sleep changes
 The changed bootstrap (3.5 pF capacitor, MPrelease's well on vdd, local hold buffer), the sleep
 bench and the netlist-read junction list were worked through against the specification alone,
 with concrete cases at the corners. The power-down row then missed in a clean-clone CI run,
-which the last row records. The recharge in hold, the pump levels, the gate's rise (364 ps
+which row B6 records. The recharge in hold, the pump levels, the gate's rise (364 ps
 against 358 ps) and fall, the input kick, the sleep operating point (OSDI devices take no gmin)
 and the area of the capacitors (about 5100 um²) were found sound.
 
@@ -561,4 +561,10 @@ and the area of the capacitors (about 5100 um²) were found sound.
      - The bench starts from the operating point with pd high, which holds every floating
        node at its long-sleep level, and runs the clock for 20 cycles (3.02 uA).
      - powerdown bench and the planted fault sequencer_raw_clock (58.8 uA).
+     - yes
+   * - B7
+     - The README's and datasheet's figures predated these changes.
+     - record
+     - Retaken from the CI run of commit 51487c2; the power split, not rerun, says so.
+     - README, datasheet.
      - yes

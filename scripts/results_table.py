@@ -85,9 +85,11 @@ def measured(run):
 
 def table(run, label):
     lines = [f"Figures from {label}. Each corner shows the worst value over its conditions and samples.", "",
-             "| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Result | From |", "|---|---|---|---|---|---|---|---|---|"]
+             "| Row | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Result | From |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for row, cells, result, source in measured(run):
-        lines.append(f"| {row['name']} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {result} | {source} |")
+        lines.append(f"| {row['name']} | {row.get('about', '')} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells)
+                     + f" | {result} | {source} |")
     return "\n".join(lines)
 
 

@@ -39,62 +39,76 @@ and the sequencer's flow rows from its routed layout. Rows that are not met or n
 signoff/pending with their reasons.
 
 <!-- results: scripts/results_table.py -->
-Figures from the CI run of commit aa2aa12 (.ci/run in a clean clone with an empty HOME on 8 cores, 23 December 2026). Each corner shows the worst value over its conditions and samples.
+Figures from the CI run of commit 51487c2 (.ci/run in a clean clone with an empty HOME on 8 cores, 24 December 2026). Each corner shows the worst value over its conditions and samples.
 
-| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Result | From |
-|---|---|---|---|---|---|---|---|---|
-| function_tt | ≤ 8 | mV | 4.768 |  |  |  | met | extracted core, schematic elsewhere |
-| function | ≤ 8 | mV | 4.768 | 5.746 | 5.799 | 5.224 | met | extracted core, schematic elsewhere |
-| sfdr | ≥ 54 | dB | 73.89 | 71.72 | 74.28 | 83.79 | met | extracted core, schematic elsewhere |
-| bandwidth | ≥ 600 | MHz |  | 722.6 | 706 |  | met | extracted core, schematic elsewhere |
-| offset | ≤ 1.5 | mV | 0.08343 |  |  |  | met | extracted core, schematic elsewhere |
-| ktc_snr | ≥ 66 | dB | 68.97 | 69.33 | 69.33 | 68.56 | met | extracted core, schematic elsewhere |
-| ready_time | ≤ 128 | cycles | 72 | 72 | 72 | 72 | met | extracted core, schematic elsewhere |
-| first_sample | ≤ 0.5 | mV | 0.05161 | 0.1838 | 0.08027 | 0.05416 | met | extracted core, schematic elsewhere |
-| no_early_sample | ≤ 0 | samples | 0 | 0 | 0 | 0 | met | extracted core, schematic elsewhere |
-| forward_bias_wakeup | ≤ 0.3 | V | 0.1052 | 0.1162 | 0.07098 | 0.09645 | met | extracted core, schematic elsewhere |
-| forward_bias_signal | ≤ 0.3 | V | 0.08734 | 0.08844 | 0.07137 | 0.1039 | met | extracted core, schematic elsewhere |
-| well_in_powerdown | ≤ 5 | mV | 0.005206 | 0.01225 | 0.0008036 | 0.04176 | met | extracted core, schematic elsewhere |
-| bootstrap_startup | ≥ 99 | % | 99.98 | 99.8 | 99.75 | 100 | met | extracted core, schematic elsewhere |
-| power | ≤ 2 | mW | 0.6377 |  |  |  | met | extracted core, schematic elsewhere |
-| powerdown_current | ≤ 5 | uA |  |  |  | 3.775 | met | extracted core, schematic elsewhere |
-| well_floor | ≥ 0.5 | V | 0.7218 | 0.7655 | 0.7934 | 0.6896 | met | schematic |
-| cm_buffer_stability | ≥ 60 | deg | 84.44 | 84.38 | 86.65 | 89.29 | met | extracted core, schematic elsewhere |
-| well_buffer_stability | ≥ 45 | deg | 70.6 | 72.19 | 71.68 | 68.43 | met | extracted core, schematic elsewhere |
-| well_bias_gain | ≥ 6 | dB | 0.1171 |  |  |  | missed on the schematic (stretch) | extracted core, schematic elsewhere |
-| model_agreement | ≤ 3 | dB | 0.4577 |  |  |  | met | model against the extracted core |
-| model_sndr_single | none | dB | 67.89 | 65.74 | 65.59 | 67.97 | measured on the schematic (stretch) | model, parameters from the extracted core |
-| model_sndr_interleaved | none | dB | 65.36 |  |  |  | measured on the schematic (stretch) | model, parameters from the extracted core |
-| sequencer_bench | ≤ 0 | failures | 0 |  |  |  | met | RTL |
-| sequencer_reset | ≤ 0 | outputs | 0 |  |  |  | met | RTL |
-| sequencer_route | ≤ 0 | violations | 0 |  |  |  | met | routed layout (OpenROAD flow) |
-| sequencer_setup | ≥ 0 | ns | 2.242 |  |  |  | met | routed layout (OpenROAD flow) |
-| sequencer_hold | ≥ 0 | ns | 0.1258 |  |  |  | met | routed layout (OpenROAD flow) |
-| well_supply_shift | ≥ -25 and ≤ 25 | mV | 13.53 | 18.06 | 23.48 | 11.49 | met | schematic |
-| powerdown_current_asleep | ≤ 5 | uA |  |  |  | 3.997 | met | extracted core, schematic elsewhere |
-| clock_nonoverlap | ≥ 100 | ps | 187.7 | 302.6 | 298.2 | 131.8 | met | schematic |
-| clock_bottom_lead | ≥ 80 and ≤ 150 | ps | 116.9 | 126.5 | 94.42 | 99.24 | met | schematic |
-| clock_bottom_lead_supply | ≥ 80 and ≤ 150 | ps |  | 158.2 |  | 69.38 | not met | schematic |
-| clock_track | ≥ 1.75 | ns | 1.986 | 1.813 | 1.823 | 2.034 | met | schematic |
-| stand_in_read_margin | ≥ 50 | ps | 707.2 | 113.1 | 125.2 | 981.1 | met | extracted core, schematic elsewhere |
-| stand_in_release_margin | ≥ 50 | ps | 491.3 | 1207 | 1154 | 141.4 | met | extracted core, schematic elsewhere |
-| model_sfdr | ≥ 54 | dB | 73.43 | 69.08 | 69.59 | 80.56 | met | model, parameters from the extracted core |
+| Row | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Result | From |
+|---|---|---|---|---|---|---|---|---|---|
+| function_tt | Held sample against the input at the sampling instant, full-scale 7.8125 MHz sine, typical (transistors) | ≤ 8 | mV | 4.578 |  |  |  | met | extracted core, schematic elsewhere |
+| function | Held sample against the input at the sampling instant, full-scale 7.8125 MHz sine, every corner (transistors) | ≤ 8 | mV | 4.578 | 5.225 | 5.208 | 4.803 | met | extracted core, schematic elsewhere |
+| sfdr | SFDR, coherent 111.328125 MHz input, 57 cycles in 128 samples, every corner | ≥ 54 | dB | 85.44 | 71.82 | 69.61 | 89.44 | met | extracted core, schematic elsewhere |
+| bandwidth | Tracking bandwidth at both ends of the input range, slow corner, 1.08 V | ≥ 600 | MHz |  | 763 | 745.3 |  | met | extracted core, schematic elsewhere |
+| offset | Differential offset sigma, untrimmed, fixed-seed mismatch run | ≤ 1.5 | mV | 0.08056 |  |  |  | met | extracted core, schematic elsewhere |
+| ktc_snr | kT/C-limited SNR at 100 C, full-scale sine (an estimate from .noise) | ≥ 66 | dB | 68.96 | 69.32 | 69.32 | 68.55 | met | extracted core, schematic elsewhere |
+| ready_time | Ready after power-down release | ≤ 128 | cycles | 72 | 72 | 72 | 72 | met | extracted core, schematic elsewhere |
+| first_sample | First sample after ready against the same DC input sampled 64 cycles later | ≤ 0.5 | mV | 0.02828 | 0.02441 | 0.01836 | 0.01355 | met | extracted core, schematic elsewhere |
+| no_early_sample | Samples taken before ready | ≤ 0 | samples | 0 | 0 | 0 | 0 | met | extracted core, schematic elsewhere |
+| forward_bias_wakeup | Largest junction forward bias from a supply ramp, asleep, waking and awake, input stepped across sleep | ≤ 0.3 | V | 0.225 | 0.2326 | 0.1936 | 0.2005 | met | extracted core, schematic elsewhere |
+| forward_bias_signal | Largest junction forward bias while sampling the full-scale SFDR input | ≤ 0.3 | V | 0.2305 | 0.2422 | 0.2025 | 0.2012 | met | extracted core, schematic elsewhere |
+| well_in_powerdown | PMOS well below VDD in power-down | ≤ 5 | mV | 0.001407 | 0.01828 | 0.01781 | 0.009435 | met | extracted core, schematic elsewhere |
+| bootstrap_startup | Bootstrap capacitor charge at ready, against its settled charge, from a discharged start | ≥ 99 | % | 99.9 | 99.64 | 99.56 | 99.95 | met | extracted core, schematic elsewhere |
+| power | Supply power of the whole channel, wake sequencer included, at 250 MS/s with a full-scale input, typical | ≤ 2 | mW | 0.7289 |  |  |  | met | extracted core, schematic elsewhere |
+| powerdown_current | Supply current in power-down, clock running, bias input excluded, fast corner, 100 C | ≤ 5 | uA |  |  |  | 3.894 | met | extracted core, schematic elsewhere |
+| well_floor | Lowest well bias over the eight trim codes | ≥ 0.5 | V | 0.7218 | 0.7655 | 0.7934 | 0.6895 | met | schematic |
+| cm_buffer_stability | Phase margin of the 0.3 V common-mode buffer in unity feedback, with its sampling load | ≥ 60 | deg | 84.44 | 84.38 | 86.65 | 89.29 | met | extracted core, schematic elsewhere |
+| well_buffer_stability | Phase margin of the flipped-voltage-follower loop, with the n-well load | ≥ 45 | deg | 70.6 | 72.2 | 71.68 | 68.43 | met | extracted core, schematic elsewhere |
+| well_bias_gain | SFDR gained by the trimmed well bias over the same switch with its well at VDD, typical | ≥ 6 | dB | -0.7936 |  |  |  | missed on the schematic (stretch) | extracted core, schematic elsewhere |
+| model_agreement | Model SFDR against the transistors, same input, typical | ≤ 3 | dB | 1.674 |  |  |  | met | model against the extracted core |
+| model_sndr_single | Single-channel SNDR over a long record (model) | none | dB | 69.4 | 69.45 | 67.99 | 68.23 | measured on the schematic (stretch) | model, parameters from the extracted core |
+| model_sndr_interleaved | Four-channel interleaved SNDR, four mismatched channels per sample, zero skew (model) | none | dB | 66.31 |  |  |  | measured on the schematic (stretch) | model, parameters from the extracted core |
+| sequencer_bench | Self-checking sequencer bench against its reference model, Icarus and Verilator | ≤ 0 | failures | 0 |  |  |  | met | RTL |
+| sequencer_reset | Outputs unknown after reset, Icarus | ≤ 0 | outputs | 0 |  |  |  | met | RTL |
+| sequencer_route | Routing violations after the sg13g2_stdcell OpenROAD flow | ≤ 0 | violations | 0 |  |  |  | met | routed layout (OpenROAD flow) |
+| sequencer_setup | Worst setup slack, slow and fast corners, 5% derate | ≥ 0 | ns | 2.242 |  |  |  | met | routed layout (OpenROAD flow) |
+| sequencer_hold | Worst hold slack, slow and fast corners, 5% derate | ≥ 0 | ns | 0.1258 |  |  |  | met | routed layout (OpenROAD flow) |
+| well_supply_shift | Supply rejection of the well buffer: the well at the lowest code, code 0 (not the chosen code 7), change from 1.08 to 1.32 V, at most half a code step either way | ≥ -25 and ≤ 25 | mV | 13.53 | 18.06 | 23.48 | 11.49 | met | schematic |
+| powerdown_current_asleep | Supply current asleep at the long-sleep operating point, clock running, bias input excluded, fast corner, 100 C | ≤ 5 | uA |  |  |  | 3.023 | met | extracted core, schematic elsewhere |
+| clock_nonoverlap | Non-overlap between track and hold, both edges | ≥ 100 | ps | 187.7 | 302.7 | 298.3 | 131.8 | met | schematic |
+| clock_bottom_lead | Bottom phase falls before track | ≥ 80 and ≤ 150 | ps | 117 | 126.1 | 94.04 | 99.46 | met | schematic |
+| clock_bottom_lead_supply | Bottom phase falls before track, slow corner cold and fast corner hot, both supply ends | ≥ 80 and ≤ 150 | ps |  | 158.3 |  | 69.34 | not met | schematic |
+| clock_track | Track phase length | ≥ 1.75 | ns | 1.986 | 1.814 | 1.824 | 2.034 | met | schematic |
+| stand_in_read_margin | The stand-in SAR drives the plates only after each held sample is read, sfdr bench | ≥ 50 | ps | 707.1 | 113.2 | 124.7 | 981.1 | met | extracted core, schematic elsewhere |
+| stand_in_release_margin | The stand-in SAR's drive ends before the bottom phase rises for the next track, sfdr bench | ≥ 50 | ps | 489.7 | 1203 | 1151 | 140.9 | met | extracted core, schematic elsewhere |
+| sfdr_converting | SFDR with the converting stand-in SAR as the load, coherent 111.328125 MHz input, 57 cycles in 128 samples, trimmed well | ≥ 54 | dB | 88.66 | 70.45 | 70.77 | 89.14 | met | extracted core, schematic elsewhere |
+| forward_bias_asleep | Largest junction forward bias of the analog cells at their long-sleep levels: operating points with pd high, the clock held low and high, the plates floating | ≤ 0.3 | V | 0 | 0 | 0 | 0 | met | schematic |
+| forward_bias_asleep_fast_cold | Largest junction forward bias at the long-sleep levels, fast corner, 1.32 V, 0 C | ≤ 0.3 | V |  |  |  | 0 | met | schematic |
+| model_sfdr | Model SFDR at 57 cycles in 128, parameters from block simulations of the extracted core at the same corner | ≥ 54 | dB | 92.59 | 87.13 | 88.54 | 93.54 | met | model, parameters from the extracted core |
+| well_supply_shift_chosen | Supply rejection of the well buffer at the trim code of the corner's process, change from 1.08 to 1.32 V, at most half a code step either way | ≥ -25 and ≤ 25 | mV | 18.77 | 24.67 | 30.34 | 14.61 | not met | schematic |
 <!-- end of results -->
 
-The stretch row well_bias_gain is not met: against the same channel with its well tied to
-vdd, the trimmed well changes SFDR by +0.1 dB at tt, because the well does not reach the image
-that sets SFDR (see The well trim below). In the analog configuration of the same run, the core
-passes DRC with no violation, LVS with 38 devices and 14 ports matched, and extraction with
-194 fF of wiring (layout unchanged since the CI run of commit 3f2ea4f, which printed the
-device count and the capacitance), and its bandwidth row reads 722.6 MHz at ss_cold and 705.1 MHz
-at ss_hot with the core extracted. Two figures have no row. In the same run a full-scale step between two
-samples leaves at most 1.27 mV at the bottom fall (step_residue_mv, ss_cold), and the well at ready lies within 0.62 mV of its value 64 cycles later (well_settle_mv, ss_cold).
+The offset row is read on the extracted core, where the kit draws each MOS's length and width
+mismatch once a finger instance, so the 10 and 16 fingers of the sampling and bottom-plate switches
+average their draws; on the schematic, which the specification's row names, each switch is one
+instance drawn once, and the sigma is larger. The row well_supply_shift reads code 0, the lowest
+code; the chosen code 7 has its own row, well_supply_shift_chosen, which is not met and stands in
+signoff/pending.
 
-The model (doc/model.md) reads 73.4 dB SFDR at tt against the transistors' 73.9 dB in the same
-model_check run, and 69.1 dB at ss_cold, its worst corner, against 71.7 dB on the transistors.
-Four planted faults pass: a ready edge one cycle early in the sequencer (logic), the sequencer
-clocked from the raw clock pin (circuit, powerdown current), the bootstrap capacitor drawn at a
-quarter of its area (circuit, model_sfdr falls to 8.8 to 46.5 dB over the corners) and a PMOS
+The stretch row well_bias_gain is not met: against the same channel with its well tied to
+vdd, the trimmed well changes SFDR by -0.8 dB at tt (see The well trim below). In the analog configuration of the same run, the core
+passes DRC with no violation, LVS (Netgen: the layout and the schematic match uniquely, 14 nets)
+and extraction with 194.4 fF of wiring capacitance, and its bandwidth row reads 764.5 MHz at
+ss_cold and 748.0 MHz at ss_hot with the core extracted. Two figures have no row. In the same run
+a full-scale step between two samples leaves at most 0.09 mV at the bottom fall (step_residue_mv,
+ss_cold), and the well at ready lies within 0.62 mV of its value 64 cycles later (well_settle_mv,
+ss_cold).
+
+The model (doc/model.md) reads 92.6 dB SFDR at tt against the transistors' 90.9 dB in the same
+model_check run, whose transistor deck runs at reltol 1e-5, and 87.1 dB at ss_cold, its worst
+corner, against 71.8 dB from the sfdr bench; at the slow corners the model reads 15 to 19 dB
+above the sfdr bench (doc/model.md, Results). Five planted faults pass: a ready edge one cycle
+early in the sequencer (logic, 12 failures), the sequencer clocked from the raw clock pin (circuit,
+powerdown_current_asleep reads 58.8 uA), the bootstrap capacitor drawn 4.8 um square in place of
+48 um (circuit, model_sfdr falls to 4.1 to 23.6 dB over the corners), cm_buffer's power-down
+inverter PMOS with its body on vss (circuit, forward_bias_asleep reads 1.08 to 1.32 V) and a PMOS
 outside the shared well (layout, LVS).
 
 ![Spectrum of the held samples at tt](doc/sfdr_spectrum_tt.png)
@@ -126,36 +140,40 @@ Two commands do all set-up on a fresh machine:
 ## Run time
 
 Each run is one ngspice process on one thread, except where a command bench starts two. The
-times below are wall times of single runs inside the CI run of commit aa2aa12 (.ci/run in a
-clean clone with an empty HOME, both configurations at once on 8 cores), read from the file
-times of each run's folder, so they stand somewhat above each run's CPU time.
+CPU minutes below are those that `make check` tables at its end (scripts/cpu_monitor.py reads each
+run's processes from /proc, scripts/run_times.py adds them up) in the CI run of commit 51487c2
+(.ci/run in a clean clone with an empty HOME, both configurations at once on 8 cores).
 
-| Bench | Runs in sign-off | tt (min) | ss_hot (min) | All runs (min) |
+| Configuration | Check or bench | Runs | CPU minutes, least to most a run | CPU minutes in all |
 |---|---|---|---|---|
-| channel | 4 corners, real sequencer | 23.8 | 22.5 | 92.9 |
-| sfdr | 4 corners, sequencer outputs driven | 18.3 | 15.6 | 67.8 |
-| offset | 30 mismatch samples at tt | 1.9 to 2.9 each | not run | 67.5 |
-| model | 4 corners and 5 mismatch samples, each sample with a four-channel deck as a second process | 3.9 | 3.3 | 48.7 |
-| model_check | tt, the sfdr deck and the model's decks | 18.6 | not run | 18.6 |
-| well_gain | tt, two sfdr decks as two processes | 18.7 for both | not run | 18.7 |
-| bandwidth (models) | ss_cold, ss_hot | not run | 9.4 | 19.1 |
-| well_bias | 4 corners, three supplies each | 2.9 | 2.8 | 30.8 |
-| clock_gen | 4 corners, two more supplies at two | 2.5 | 2.5 | 18.3 |
-| powerdown | ff_hot only, once more for its planted fault | not run | not run | 3.3 each |
-| sequencer_flow | once, the OpenROAD flow on two cores | 1.8 | not run | 1.8 |
-| noise, stability, sequencer | 4, 4 and 1 runs | under 0.5 | under 0.5 | 0.6 |
+| bluewell_sampler | well_gain: 4 corners, at tt two sfdr decks on the converting load as two processes | 4 | 12.9 to 34.7 | 78.7 |
+| bluewell_sampler | channel: 4 corners, real sequencer | 4 | 16.6 to 18.2 | 69.8 |
+| bluewell_sampler | sfdr: 4 corners, sequencer outputs driven | 4 | 11.3 to 13.3 | 50.2 |
+| bluewell_sampler | model: 4 corners and 5 mismatch samples | 9 | 2.3 to 6.6 | 42.9 |
+| bluewell_sampler | offset: 30 mismatch samples at tt | 30 | 0.8 to 1.1 | 28.4 |
+| bluewell_sampler | model_check: tt, the sfdr deck at reltol 1e-5 and the model's decks | 1 | 27.6 | 27.6 |
+| bluewell_sampler | fault bootstrap_cap_digit_dropped: the model at 4 corners | 1 | 9.7 | 9.7 |
+| bluewell_sampler | well_bias: 4 corners, three supplies each | 12 | 0.7 to 0.9 | 9.5 |
+| bluewell_core | bandwidth: ss_cold, ss_hot | 2 | 4.5 to 4.8 | 9.4 |
+| bluewell_sampler | bandwidth: ss_cold, ss_hot | 2 | 4.1 to 4.1 | 8.2 |
+| bluewell_sampler | clock_gen: 4 corners, two more supplies at two | 8 | 0.7 to 0.8 | 5.7 |
+| bluewell_sampler | powerdown, ff_hot, and its fault sequencer_raw_clock | 2 | 1.7 to 1.8 | 3.5 |
+| both | DRC, stability, sleep, sequencer, noise, the other two faults, cells | 19 | 0.0 to 0.3 | 1.4 |
+| all | | | | 344.9 |
 
-The planted faults took 5.7 minutes, most of it the bootstrap fault's four model runs. The whole
-CI run took 57 minutes (wall) on 8 cores, above the 30 minutes aimed at. It is held there by the
-sum of the runs, about 390 wall-minutes of runs, more than by the longest: the channel bench wakes
-the whole channel through the real sequencer at every corner (24 minutes a corner, the
-sequencer's standard cells being 570 of its 772 MOS devices), the offset bench's 30 mismatch
-samples run on the extracted core and cost as much as the sfdr bench's four corners, and signoff
-starts the command benches (well_gain, model_check, model) after the decks, so they set the tail.
-No row was dropped or shortened to save time.
+The sequencer's OpenROAD flow is not in the table, because its processes run in the flow's own
+folder, outside the run folder that scripts/cpu_monitor.py watches; it ran for 2 minutes (wall,
+from its folder's file times). The whole CI run took 55.6 minutes (wall) on 8 cores, and `time make check` counted 349.8
+CPU-minutes (user), above the 30 minutes and 200 CPU-minutes aimed at (pending row
+ci_cpu_minutes). It is held there by the sum of the runs more than by the longest: the channel
+bench wakes the whole channel through the real sequencer at every corner (the sequencer's
+standard cells being 570 of its 772 MOS devices), the well_gain bench runs two 212-cycle
+transients at tt, and signoff starts the command benches (well_gain, model_check, model) after
+the decks, so they set the tail. No row was dropped or shortened to save time.
 
-The channel bench runs at reltol 1e-3 on a timeline 29 cycles shorter than before. Against the
-same deck at reltol 1e-4 on the old timeline, at tt (schematic core): first_sample_error 0.040
+The channel bench runs at reltol 1e-3 on a timeline 29 cycles shorter than before. In a
+comparison run before the bootstrap capacitor grew to 3.5 pF, not repeated since, against the same
+deck at reltol 1e-4 on the old timeline, at tt (schematic core): first_sample_error 0.040
 against 0.053 mV, held_error 4.302 against 4.198 mV, step_residue 0.015 against 0.004 mV,
 boot_charge 99.980 against 99.981 %, well_settle 0.028 against 0.029 mV, forward_bias 0.0998
 against 0.0931 V, power 0.6417 against 0.6402 mW, idd_pd 1.856 against 1.761 uA, well_drop
@@ -164,15 +182,16 @@ its row's margin.
 
 The driven benches keep the sequencer's clock load on clk_gated (benches/sequencer_clock_load.sp,
 each of the twelve flip-flops' first clock inverter with its own load). `make clock-load` runs
-the channel bench and its driven twin at reltol 1e-4 (schematic core). Clock to bottom fall:
+the channel bench and its driven twin at reltol 1e-4 (schematic core). Its last run, before the
+bootstrap capacitor grew to 3.5 pF, read clock to bottom fall
 989.2 against 988.9 ps at tt and 1564.0 against 1563.5 ps at ss_hot. Track length: 1.9640
 against 1.9701 ns at tt and 1.7814 against 1.7913 ns at ss_hot. The largest difference is
 9.8 ps, within the 10 ps allowed.
 
 The analog configuration simulates the kit's standard cells from their extracted layouts, and
 the models configuration from their netlists. With the core extracted in both, the bandwidth
-at ss_hot reads 705.1 MHz in the analog configuration and 706.0 MHz in the models
-configuration (CI run above).
+at ss_hot reads 748.0 MHz in the analog configuration and 745.3 MHz in the models
+configuration (CI run of commit 51487c2).
 
 ## Ports
 
@@ -237,10 +256,12 @@ the tap alone, which leaves each PMOS in its own PCell's floating well, and must
 
 ## The well trim
 
-The trim word selects one of eight taps of the well buffer, 0.73 V to 0.90 V at tt. SFDR at
-111.3 MHz is set by the image of the input about half the clock rate, which comes from the
-bootstrap's gate drive alternating with the plate level that the SAR leaves behind, and the
-well moves SFDR by less than 2 dB (doc/sfdr_breakdown.md, schematic runs at tt and ss_cold).
+The trim word selects one of eight taps of the well buffer, 0.73 V to 0.90 V at tt. Before the
+bootstrap capacitor grew to 3.5 pF, SFDR at 111.3 MHz was set by the image of the input about half
+the clock rate, which comes from the bootstrap's gate drive alternating with the plate level that
+the SAR leaves behind, and the well moved SFDR by less than 2 dB (doc/sfdr_breakdown.md, schematic
+runs at tt and ss_cold). In the CI run of commit 51487c2 the image sets SFDR only at ss_hot, and
+HD3 or HD5 at the other corners.
 The trim search (`make trim`, then `make trim-floor`) therefore ranks the codes on the largest
 harmonic of the awake sampler's held samples, with the image left out, at tt, ss, ff, sf and
 fs, each at both temperature and supply ends. Halving the solver's tolerances moves a code's
@@ -260,8 +281,8 @@ start made independent of the plate's previous level first.
 
 signoff/pending lists every row and part that is not met or not built, with its reason.
 The trim codes 0 to 3 still forward-bias the PMOS junctions past 0.3 V at ff and 0 C (up to
-0.375 V at code 0), and a DC deck outside the benches moves the well at the chosen code by about
-30 mV over the supply range at ss_hot, which no row reads yet.
+0.375 V at code 0), and the well at the chosen code moves by 30.3 mV over the supply range at
+ss_hot (project row well_supply_shift_chosen, not met in the CI run of commit 51487c2).
 The bottom lead of clock_gen leaves its 80 to 150 ps window where gate and RC delays part (ss at
 1.32 V, ff at 1.08 V, fs at 1.08 V and 100 C, MOS against passives), which the project row
 clock_bottom_lead_supply and the pending list carry. The analog configuration's bandwidth row is

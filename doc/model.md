@@ -35,6 +35,11 @@ jitter are added only to the long records.
 | jitter | each node's noise on the bottom phase's path over its slew, in quadrature, Gaussian | clock_noise deck (.noise in the state before the fall, slews from a transient; an estimate) |
 | gain and offset spread | each channel's gain and offset against the four's mean | channels deck: four channels of one mismatch sample at +-0.3 V DC, in mismatch runs only |
 
+The offset spread is read with the core extracted, where the kit draws each MOS's length and width
+mismatch once a finger instance, so the 10 and 16 fingers of the sampling and bottom-plate switches
+average their draws; on the schematic, which the specification's offset row names, each switch is
+one instance drawn once, and the spread, with the interleaved spurs it sets, is larger.
+
 The image about half the clock rate (bin 7 of 128 at 57 cycles), which sets SFDR on the
 transistors (doc/sfdr_breakdown.md), comes out of the equation through the gate alternation: the
 final Vgs differs by a few millivolts after each reference, so R alternates, and the tracking
@@ -94,37 +99,39 @@ SFDR on the converting load (model_sfdr_converting_db) and its difference from t
 
 ## Results
 
-From the CI run of commit aa2aa12 (model, parameters from block simulations with the core
-extracted; transistor figures from the sfdr bench, extracted core).
+From the CI run of commit 51487c2 (model, parameters from block simulations with the core
+extracted; transistor figures from the sfdr bench at reltol 1e-4, extracted core).
 
 | Corner | SFDR, model (dB) | SFDR, transistors (dB) | Gate alternation (mV) | SNDR, single channel (dB) |
 |---|---|---|---|---|
-| tt | 73.4 | 73.9 | 3.59 | 67.9 |
-| ss_cold | 69.1 | 71.7 | 2.09 | 65.7 |
-| ss_hot | 69.6 | 74.3 | 2.36 | 65.6 |
-| ff_hot | 80.6 | 83.8 | 3.41 | 68.0 |
+| tt | 92.6 | 85.4 | 0.66 | 69.4 |
+| ss_cold | 87.1 | 71.8 | 0.35 | 69.5 |
+| ss_hot | 88.5 | 69.6 | 0.39 | 68.0 |
+| ff_hot | 93.5 | 89.4 | 0.64 | 68.2 |
 
-The largest spur of the model is the image in bin 7 at every corner, as on the transistors at tt,
-ss_hot and ff_hot. At ss_cold the transistors' largest spur is HD3 (bin 43, -71.7 dBc) with the
-image at -73.1 dBc, and their spurs there are partly numerical (doc/sfdr_breakdown.md). The
-agreement row model_agreement reads 0.46 dB at tt. The five mismatch samples at tt give an
-interleaved SNDR of 62.9 to 68.0 dB, mean 65.4 dB, against a single-channel 67.8 to 68.6 dB; the
-offset spread of the four channels, 0.04 to 0.16 mV rms, sets the difference. The SNDR figures
-rest on the .noise estimates of kT/C noise (90 uV at tt) and of jitter (150 fs at tt).
+The largest spur of the model is HD3 (bin 43) at every corner, as on the transistors at tt and
+ff_hot. At the slow corners the model reads 15 to 19 dB above the transistors: at ss_hot the
+transistors' largest spur is the image in bin 7 (-69.6 dBc, -92.3 dBc in the model), and at ss_cold
+it is the fifth harmonic in bin 29 (-71.8 dBc), with HD3 at -74.6 dBc against the model's
+-87.1 dBc; the transistors' spurs at ss_cold are partly numerical (doc/sfdr_breakdown.md). The
+agreement row model_agreement reads 1.67 dB at tt, where model_check runs the sfdr deck at reltol
+1e-5 (90.9 dB, HD3 -90.9 dBc against the model's -92.6 dBc). The five mismatch samples at tt give
+an interleaved SNDR of 64.9 to 68.4 dB, mean 66.3 dB, against a single-channel 69.4 dB in each;
+the offset spread of the four channels, 0.045 to 0.127 mV rms, read with the core extracted (see
+the table of terms above), sets the difference. The SNDR figures rest on the .noise estimates of
+kT/C noise (90 uV at tt) and of jitter (153 fs at tt).
 
 ### Converting load
 
-From `signoff sim` of well_gain at tt and ss_cold (core extracted, the other cells on their
-schematics), model and transistors in the same run.
+From the well_gain bench at tt and ss_cold in the same CI run (core extracted, the other cells on
+their schematics), model and transistors in the same run.
 
 | Corner | SFDR, model (dB) | Model's largest spur | SFDR, transistors (dB) | Transistors' largest spur | HD3, transistors (dBc) |
 |---|---|---|---|---|---|
-| tt | 89.8 | bin 43 (HD3) | 85.5 | bin 63 | -88.0 |
-| ss_cold | 77.0 | bin 14 (HD2) | 67.5 | bin 43 (HD3) | -67.5 |
+| tt | 92.4 | bin 43 (HD3) | 88.7 | bin 43 (HD3) | -88.7 |
+| ss_cold | 86.8 | bin 43 (HD3) | 70.5 | bin 29 | -76.7 |
 
-At tt the transistors' spurs lie between -85 and -92 dBc over many bins with no harmonic order,
-where doc/sfdr_breakdown.md puts the bench's numerical floor, so the model's 4.3 dB there says
-little. At ss_cold the model gives HD3 at -79.8 dBc against the transistors' -67.5 dBc. With the
-same parameters on the stress load the model's HD3 at ss_cold is -80.7 dBc, against -71.7 dBc on
-the transistors in the CI run above, where the image hid the difference. Most of the missing HD3
-therefore belongs to the model at the slow corner and not to the load.
+At ss_cold the model gives HD3 at -86.8 dBc against the transistors' -76.7 dBc on the converting
+load, and -87.1 dBc against -74.6 dBc on the stress load (table above). The model misses 10 to
+12 dB of HD3 at ss_cold on both loads, so the missing HD3 belongs to the model at the slow corner
+and not to the load.
