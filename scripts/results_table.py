@@ -83,27 +83,18 @@ def measured(run):
     return found_rows
 
 
-def table(run, label):
-    lines = [f"Figures from {label}. Each corner shows the worst value over its conditions and samples.", "",
-             "| Row | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Result | From |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
-    for row, cells, result, source in measured(run):
-        lines.append(f"| {row['name']} | {row.get('about', '')} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells)
-                     + f" | {result} | {source} |")
-    return "\n".join(lines)
-
-
-def datasheet_table(run, label):
-    """The specification's rows, with what each figure is and the bench that made it."""
+def table(run, label, datasheet=False):
+    """Every row with what its figure is; the datasheet keeps the specification's rows and adds the bench."""
     specified = {row["name"] for row in tomllib.loads((ROOT / LIMITS).read_text()).get("spec", [])}
+    columns = ["Row", "Figure", "Limit", "Unit"] + CORNERS + ["Result"] + (["Bench"] if datasheet else []) + ["From"]
     lines = [f"Figures from {label}. Each corner shows the worst value over its conditions and samples.", "",
-             "| Row | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Result | Bench | From |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
     for row, cells, result, source in measured(run):
-        if row["name"] not in specified:
+        if datasheet and row["name"] not in specified:
             continue
-        lines.append(f"| {row['name']} | {row.get('about', '')} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells)
-                     + f" | {result} | {row['figure'].split('.')[0]} | {source} |")
+        bench = [row["figure"].split(".")[0]] if datasheet else []
+        lines.append("| " + " | ".join([row["name"], row.get("about", ""), limit(row), row.get("unit", "")] + cells
+                                       + [result] + bench + [source]) + " |")
     return "\n".join(lines)
 
 
@@ -121,10 +112,7 @@ def main():
     run, label = ([word for word in arguments if word != "--datasheet"] + [None, None])[:2]
     run = ROOT / (run or "build/signoff/bluewell_sampler")
     label = label or "the last sign-off run"
-    if datasheet:
-        write_block(ROOT / "doc" / "datasheet.md", datasheet_table(run, label))
-    else:
-        write_block(ROOT / "README.md", table(run, label))
+    write_block(ROOT / "doc" / "datasheet.md" if datasheet else ROOT / "README.md", table(run, label, datasheet))
 
 
 if __name__ == "__main__":
