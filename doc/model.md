@@ -40,8 +40,9 @@ mismatch once a finger instance, so the 10 and 16 fingers of the sampling and bo
 average their draws; on the schematic, which the specification's offset row names, each switch is
 one instance drawn once, and the spread, with the interleaved spurs it sets, is larger.
 
-The image about half the clock rate (bin 7 of 128 at 57 cycles), which sets SFDR on the
-transistors (doc/sfdr_breakdown.md), comes out of the equation through the gate alternation: the
+The image about half the clock rate (bin 7 of 128 at 57 cycles), which set SFDR on the
+transistors before the bootstrap capacitor grew to 3.5 pF (doc/sfdr_breakdown.md) and in the CI
+run of commit 51487c2 sets it at ss_hot only, comes out of the equation through the gate alternation: the
 final Vgs differs by a few millivolts after each reference, so R alternates, and the tracking
 current C dv/dt through it alternates with the samples.
 
